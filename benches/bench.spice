@@ -1,7 +1,8 @@
 * Bench conditions
 
-* defaults, which a corner's parameters override
-.param vddd=1.8 latency=0.5
+* defaults
+* VDDD has no default here, because a later .param would override the corner's value.
+.param latency=0.5
 .param supplystart=1 referencestart=1 ramp=1n
 
 * schedule shared with the extractors

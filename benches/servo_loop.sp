@@ -11,7 +11,31 @@ vprobe vg vgo dc 0 ac 1
 iprobe 0 vg dc 0 ac 0
 
 .control
+* find the operating point by a transient op alone
+* Gmin stepping drops the latch nodesets and lands on the metastable point of every latch. The
+* transient op leaves each latch at a logic level, though not always that of code 128, which
+* does not move the loop because every cell carries its current to one output or the other.
+optran 0 0 0 10n 10u 0
 op
+
+* check that every latch holds a logic level
+* The loop is judged only around a real logic state, so an unresolved latch withholds the figures.
+let resolved = 1
+foreach latch 0 1 2 3 4 5 6 7 8 9 10 11
+  let split = abs(v(xdut.q$latch) - v(xdut.qb$latch)) / digital_supply
+  if split < resolved
+    let resolved = split
+  end
+end
+echo "latch_split_fraction = $&resolved"
+
+* report the supply difference, which the corners set
+let supply_offset = v(vddd) - v(vdda)
+echo "supply_offset_v = $&supply_offset"
+if resolved < 0.9
+  echo "servo_loop: a latch is unresolved at the operating point, so no loop figures are given"
+  quit 1
+end
 
 * report the saturation margins of the OTA's input pair and mirror
 let pair_plus = abs(@m.xdut.xota.xminp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xota.xminp.msky130_fd_pr__nfet_01v8[vdsat])

@@ -4,6 +4,7 @@
 .include bench.spice
 .include stimulus/settling.spice
 .options reltol=1e-4
+.csparam holdperiods={hold}
 
 xdut vdda vddd 0 clk d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn vg vg dac_core
 
@@ -12,7 +13,7 @@ save v(outp) v(outn) v(xdut.sn0) v(xdut.sp0)
 save v(xdut.xarray.tail0) v(xdut.xarray.tail1) v(xdut.xarray.tail2) v(xdut.xarray.tail3)
 save v(xdut.xarray.tail4) v(xdut.xarray.tail5) v(xdut.xarray.tail6) v(xdut.xarray.tail7)
 save v(xdut.xarray.tail8) v(xdut.xarray.tail9) v(xdut.xarray.tail10) v(xdut.xarray.tail11)
-save @m.xdut.xarray.xswitchn0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xbias.xmrw.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 tran 10p $&stop 0 20p
 
 * hand the record to the extractor
@@ -23,17 +24,20 @@ echo "period = $&period" >> schedule.txt
 echo "delay = $&delay" >> schedule.txt
 
 * find each measured step's gate crossing and tail minimum
+* The steps start at holds 1, 2, 4 and 5 of the sequence.
 let gates = v(xdut.sn0) - v(xdut.sp0)
-foreach step 3 6 12 15
-  let edge = first + $step * period
+let hold = holdperiods
+foreach multiple 1 2 4 5
+  let step = $multiple * hold
+  let edge = first + step * period
   let settled = edge - period + delay
   let until = edge + period
   meas tran crossing when gates=0 td=$&edge cross=1
   meas tran crossing_level find v(xdut.sn0) at=crossing
   let delay_ns = 1e9 * (crossing - edge)
   let level = crossing_level / digital_supply
-  echo "clock_to_switch_ns_$step = $&delay_ns"
-  echo "crossing_fraction_$step = $&level"
+  echo "clock_to_switch_ns_$&step = $&delay_ns"
+  echo "crossing_fraction_$&step = $&level"
   let lowest = 10
   let before = 10
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11
@@ -46,15 +50,17 @@ foreach step 3 6 12 15
       let before = tail_before
     end
   end
-  echo "tail_min_v_$step = $&lowest"
-  echo "tail_static_v_$step = $&before"
+  echo "tail_min_v_$&step = $&lowest"
+  echo "tail_static_v_$&step = $&before"
 end
 
 * take the on switch's margin at full scale, where OUTN is lowest
-let full_at = first + 5 * period + delay
+* The replica's switch in dac_bias carries the unit current with its gate on VDDD, so its
+* V_dsat stands in for the array's, whose devices lose their names in the extraction.
+let full_at = first + (2 * hold - 1) * period + delay
 let switch_vds = v(outn) - v(xdut.xarray.tail0)
 meas tran switch_vds_full find switch_vds at=$&full_at
-meas tran switch_vdsat_full find @m.xdut.xarray.xswitchn0.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&full_at
+meas tran switch_vdsat_full find @m.xdut.xbias.xmrw.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&full_at
 let margin = switch_vds_full - switch_vdsat_full
 echo "switch_saturation_margin_v = $&margin"
 .endc

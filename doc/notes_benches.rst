@@ -12,6 +12,18 @@ The latency is a parameter (``latency``, 0.5 periods without the front end). The
 update is at ``tedge + latency * tclk``, and each bench writes that time, the period and the
 sample delay (9.5 ns) into ``schedule.txt`` beside its raw file.
 
+Every bench starts from a real logic state. The stimulus files hold ``.ic`` lines that put each
+latch's master and slave in the state of code 128, which a transient keeps while it finds its
+starting point, and ``.nodeset`` lines for the same nodes. The servo_loop bench finds its
+operating point by ngspice's transient op alone and gives no loop figures if any latch is left
+unresolved (``latch_split_fraction`` below 0.9). The start-up bench has no latch lines, because
+its supplies start at zero.
+
+The settling bench holds each code for 10 periods. A step is measured against the static value
+of its final code, read in the last period of the hold, and the extractor fails when two holds
+of one code (code 0 and code 127 each come twice) end more than 0.1 LSB apart. The first hold
+(code 0) also gives the bias nodes 150 ns after the start before the first measured step.
+
 Failures met
 ------------
 
@@ -43,3 +55,38 @@ Extractor inputs read as a value
    because the long error message filled a pipe that the test helper read only after the
    extractor had ended. The result is now stored in a variable first, the test helper collects
    the error output in a file, and that settling record was extracted again by hand.
+
+Corner VDDD overridden by the bench
+   ``bench.spice`` gave ``vddd`` a default of 1.8 V with ``.param``. Sign-off writes the corner's
+   parameters at the top of the deck, and the later ``.param`` won, so every run at ss_cold,
+   ss_hot and ff_cold had VDDD at 1.8 V (an ``at`` value, written at the end, still took
+   effect). It showed as ``v(vddd)`` = 1.80 V in an operating point at sf, -40 C, 1.62 V. The
+   default is gone, so VDDD now always comes from the corner or its ``at`` value, and the
+   figures of the earlier CI run at those three corners were taken with the wrong VDDD.
+
+Operating point with metastable latches
+   With CLK low at the operating point every master holds, and ngspice left each one at its
+   metastable point with both slave outputs near 0.7 V. Both switches of every cell were then
+   half on, and when the clock resolved the latches VCAS moved by several millivolts and took
+   tens of nanoseconds to recover. ``.nodeset`` lines alone did not help, because ngspice fell
+   back to gmin stepping, which dropped them (seen at ss_cold and at sf, -40 C, 1.62 V). The
+   transient benches now start from ``.ic`` lines, and the servo_loop bench uses the transient
+   op with its latch check. Without the check the loop gain had been taken around the
+   metastable state at ss_cold.
+
+Transient op too short for the servo
+   The servo_loop bench first ran the transient op for 100 ns. The latches resolved, but the
+   servo had not settled, and the loop gain read -65 dB at DC with no unity crossing. The
+   transient op now runs for 10 us in 10 ns steps.
+
+Slow tails hidden by a short hold
+   The first settling bench held each code for three periods and took the final value at the
+   end of the hold. A synthetic full-scale step with a slow 3 LSB tail still read as settled.
+   The holds are now 10 periods, the final value is the static value at the end of the hold,
+   and repeated holds of one code must agree. The tcltest cases ``settling-tail`` and
+   ``settling-drift`` cover both.
+
+Start-up reference from the operating point
+   The start-up bench took its reference current from the operating point, which has unresolved
+   latches and no running clock. It now takes the reference from a 1 us run with the supplies up
+   and the clock running, read in its last period.

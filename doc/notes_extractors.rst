@@ -61,7 +61,10 @@ inverted output, a swapped bit order and a record shifted by a period:
 * settling requires the first hold of code 0 lowest and the hold of code 255
   highest, code 128 between 0.5 and 1.5 LSB above each hold of code 127, and
   each measured step to start moving after its clock edge and to pass its mid
-  level within one delay.
+  level within one delay. Each step is measured against the static value of
+  its final code, read in the last period of its 10-period hold, and two holds
+  of one code that end more than 0.1 LSB apart fail the run, because the
+  output has then not reached its static value.
 
 Limits of the measurements
 --------------------------

@@ -2,6 +2,7 @@
 
 namespace eval sequence {
     variable hold 3
+    variable settling_hold 10
     variable sine_samples 128
     variable sine_cycles 13
     variable power_samples 1024
@@ -26,22 +27,22 @@ proc sequence::linearity {} {
     return $codes
 }
 
-# Return the settling steps, each code held for several periods
+# Return the settling steps, each code held until the bias has settled
 proc sequence::settling {} {
-    variable hold
+    variable settling_hold
     set codes {}
     foreach code {0 255 0 127 128 127} {
-        lappend codes {*}[lrepeat $hold $code]
+        lappend codes {*}[lrepeat $settling_hold $code]
     }
     return $codes
 }
 
 # Return the positions of the measured settling steps
 proc sequence::settling_steps {} {
-    variable hold
+    variable settling_hold
     return [dict create \
-        fullscale [list [expr {$hold}] [expr {2 * $hold}]] \
-        carry [list [expr {4 * $hold}] [expr {5 * $hold}]]]
+        fullscale [list [expr {$settling_hold}] [expr {2 * $settling_hold}]] \
+        carry [list [expr {4 * $settling_hold}] [expr {5 * $settling_hold}]]]
 }
 
 # Return a coherent full-scale sine

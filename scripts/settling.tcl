@@ -4,7 +4,9 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
 source [file join $here sequences.tcl]
 
-namespace eval settling {}
+namespace eval settling {
+    variable agreement 0.1
+}
 
 # Return the points of a vector within a time window, ends interpolated
 proc settling::window {time values start stop} {
@@ -107,11 +109,11 @@ rawfile::main settling {
     set loaded [rawfile::load settling $argv]
     dict with loaded {}
     dict with schedule {}
-    set hold $sequence::hold
+    set hold $sequence::settling_hold
     set codes [sequence::settling]
     set steps [sequence::settling_steps]
 
-    # Take the final value of every hold
+    # Take the static value of every hold from its last period
     set finals {}
     set hold_codes {}
     for {set position 0} {$position < [llength $codes]} {incr position $hold} {
@@ -122,6 +124,21 @@ rawfile::main settling {
     set zero [lindex $finals [lsearch -exact $hold_codes 0]]
     set full [lindex $finals [lsearch -exact $hold_codes 255]]
     set lsb [expr {($full - $zero) / 255.0}]
+
+    # Check that repeated holds of one code agree
+    # A hold that ends away from another hold of its code has not reached its static value,
+    # because a bias node was still recovering.
+    foreach code [lsort -unique -integer $hold_codes] {
+        set indices [lsearch -exact -all $hold_codes $code]
+        set reference [lindex $finals [lindex $indices 0]]
+        foreach index [lrange $indices 1 end] {
+            set drift [expr {([lindex $finals $index] - $reference) / $lsb}]
+            if {abs($drift) > $settling::agreement} {
+                error [format "holds of code %d end %.3f LSB apart, more than %.2f LSB,\
+                    so the output has not reached its static value" $code $drift $settling::agreement]
+            }
+        }
+    }
 
     # Check polarity, alignment and the carry
     # The second hold of code 0 is left out of the order check because it

@@ -33,13 +33,43 @@ proc bit_points {codes bit} {
     return $points
 }
 
+# Return the data bit that each latch of the core takes, latch 0 first
+proc latch_bits {} {
+    return {7 7 7 7 6 6 5 4 3 2 1 0}
+}
+
+# Return the lines that start every latch in the state of one code
+# The operating point otherwise leaves the masters metastable and both slave outputs low, which
+# starves every cell and disturbs VCAS for tens of nanoseconds once the latches resolve. A
+# transient holds its start at the .ic values. A nodeset only guides an op, and gmin stepping
+# can drop it, so the op benches check the latches themselves.
+proc latch_states {code} {
+    set lines {}
+    foreach card {.ic .nodeset} {
+        set latch 0
+        foreach bit [latch_bits] {
+            set high [expr {($code >> $bit) & 1}]
+            set level [expr {$high ? "1.8" : "0"}]
+            set other [expr {$high ? "0" : "1.8"}]
+            lappend lines "$card v(xdut.xlatch$latch.m)=$level v(xdut.xlatch$latch.mb)=$other\
+                v(xdut.q$latch)=$level v(xdut.qb$latch)=$other"
+            incr latch
+        }
+    }
+    return [join $lines \n]
+}
+
 # Write one stimulus file
-proc write_stimulus {path name codes} {
-    global period first_edge
+proc write_stimulus {path name codes {parameters {}}} {
+    global period first_edge reset_code
     set out [open $path w]
     puts $out "* Data for the $name bench, written by scripts/stimulus.tcl (do not edit)"
     puts $out ""
-    puts $out ".param tclk=[seconds $period] tedge=[seconds $first_edge] codes=[llength $codes]"
+    set line ".param tclk=[seconds $period] tedge=[seconds $first_edge] codes=[llength $codes]"
+    foreach {key value} $parameters {
+        append line " $key=$value"
+    }
+    puts $out $line
     puts $out ""
     for {set bit 7} {$bit >= 0} {incr bit -1} {
         set points [bit_points $codes $bit]
@@ -56,6 +86,11 @@ proc write_stimulus {path name codes} {
         }
         puts $out "$line)"
     }
+    if {$name ne "startup"} {
+        puts $out ""
+        puts $out "* latches at the reset code"
+        puts $out [latch_states $reset_code]
+    }
     close $out
 }
 
@@ -68,7 +103,11 @@ if {$folder eq ""} {
 file mkdir $folder
 foreach name {superposition linearity settling convert power fullscale} {
     set codes [sequence::$name]
-    write_stimulus [file join $folder $name.spice] $name $codes
+    set parameters {}
+    if {$name eq "settling"} {
+        set parameters [list hold $sequence::settling_hold]
+    }
+    write_stimulus [file join $folder $name.spice] $name $codes $parameters
     puts "stimulus: $name, [llength $codes] codes"
 }
 foreach name {servo_loop startup} {

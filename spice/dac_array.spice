@@ -87,22 +87,4 @@ xdummycascoderight VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.
 xdummyswitchnright VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16 $ as a unit switch
 xdummyswitchpright VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16 $ as a unit switch
 
-* wire loads
-xwireoutp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 30 fF of output bus across the row
-xwireoutn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 30 fF of output bus across the row
-xwirevg VG VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ about 100 fF of gate line
-xwirevcas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 50 fF of cascode gate line
-xwiretail0 tail0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail1 tail1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail2 tail2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail3 tail3 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail4 tail4 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail5 tail5 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail6 tail6 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail7 tail7 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail8 tail8 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail9 tail9 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail10 tail10 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-xwiretail11 tail11 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF between the cascode and its switch pair
-
 .ends dac_array

@@ -96,6 +96,7 @@ proc synth::record {targets options} {
     set lag [option $options lag 0.0]
     set taus [option $options taus {}]
     set glitches [option $options glitches {}]
+    set tails [option $options tails {}]
     set invert [option $options invert 0]
     set count [llength $targets]
 
@@ -143,6 +144,17 @@ proc synth::record {targets options} {
         set decay [expr {exp(-($instant - $origin) / $constant)}]
         set value_p [expr {$target_p + ($start_p - $target_p) * $decay}]
         set value_n [expr {$target_n + ($start_n - $target_n) * $decay}]
+
+        # Add slow exponential tails to the differential, in LSB
+        dict for {position tail} $tails {
+            lassign $tail amplitude slow
+            set edge [expr {$first + $position * $period + $lag}]
+            if {$instant >= $edge} {
+                set bump [expr {$amplitude * $synth::side_lsb * exp(-($instant - $edge) / $slow)}]
+                set value_p [expr {$value_p + $bump}]
+                set value_n [expr {$value_n - $bump}]
+            }
+        }
 
         # Add triangular glitches to the differential
         dict for {position glitch} $glitches {
@@ -351,19 +363,29 @@ proc synth::main {directory} {
     # Write the settling cases
     puts "cases: settling"
     set codes [sequence::settling]
+    set hold $sequence::settling_hold
+    lassign [dict get [sequence::settling_steps] fullscale] up down
+    lassign [dict get [sequence::settling_steps] carry] carry_up carry_down
     set lag 0.3e-9
     set dense [list grid $dense_grid lag $lag]
+    set drift {}
+    for {set position [expr {2 * $hold}]} {$position < 3 * $hold} {incr position} {
+        dict set drift $position 0.3
+    }
     set cases [list \
         nominal {tau 0.5 ns after a 0.3 ns lag} {} \
         tau {tau 0.6 ns without lag} {lag 0.0 tau_all 0.6e-9} \
         worst_a {full-scale tau 0.7 then 0.5 ns, carry tau 0.8 then 0.4 ns} \
-            {taus {3 0.7e-9 6 0.5e-9 12 0.8e-9 15 0.4e-9}} \
+            [list taus [list $up 0.7e-9 $down 0.5e-9 $carry_up 0.8e-9 $carry_down 0.4e-9]] \
         worst_b {full-scale tau 0.5 then 0.7 ns, carry tau 0.4 then 0.8 ns} \
-            {taus {3 0.5e-9 6 0.7e-9 12 0.4e-9 15 0.8e-9}} \
+            [list taus [list $up 0.5e-9 $down 0.7e-9 $carry_up 0.4e-9 $carry_down 0.8e-9]] \
         glitch_a {carry glitches of +20 then -12 pVs} \
-            {glitches {12 {4e-9 1e-9 40e-3} 15 {4e-9 1e-9 -24e-3}}} \
+            [list glitches [list $carry_up {4e-9 1e-9 40e-3} $carry_down {4e-9 1e-9 -24e-3}]] \
         glitch_b {carry glitches of +12 then -20 pVs} \
-            {glitches {12 {4e-9 1e-9 24e-3} 15 {4e-9 1e-9 -40e-3}}} \
+            [list glitches [list $carry_up {4e-9 1e-9 24e-3} $carry_down {4e-9 1e-9 -40e-3}]] \
+        tail {full-scale rise with a 3 LSB tail of tau 30 ns} \
+            [list tails [list $up {-3.0 30e-9}]] \
+        drift {second hold of code 0 ends 0.3 LSB above the first} [list position_errors $drift] \
         swapped {bits 1 and 8 exchanged} [list wiring $swapped] \
         reversed {bit order reversed} [list wiring $reversed] \
         inverted {OUTP and OUTN exchanged} {invert 1}]

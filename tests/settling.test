@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 tcltest::configure {*}$argv
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root scripts sequences.tcl]
 
 # Compute the expected figures of first-order steps
 set lsb [expr {0.796 / 255}]
@@ -27,11 +28,11 @@ proc triangle {height} {
 test settling-nominal {tau 0.5 ns after a 0.3 ns lag} -body {
     check [extract settling set_nominal.raw] [list \
         fullscale_ns [fullscale 0.3 0.5] 0.01 \
-        step3_ns [fullscale 0.3 0.5] 0.01 \
-        step6_ns [fullscale 0.3 0.5] 0.01 \
+        step10_ns [fullscale 0.3 0.5] 0.01 \
+        step20_ns [fullscale 0.3 0.5] 0.01 \
         carry_ns [carry 0.3 0.5] 0.01 \
-        step12_ns [carry 0.3 0.5] 0.01 \
-        step15_ns [carry 0.3 0.5] 0.01 \
+        step40_ns [carry 0.3 0.5] 0.01 \
+        step50_ns [carry 0.3 0.5] 0.01 \
         carry_glitch_pvs [impulse 0.5] 0.01]
 } -result {}
 
@@ -46,22 +47,22 @@ test settling-tau {tau 0.6 ns without lag} -body {
 test settling-worst-first {the slower full-scale and carry steps come first} -body {
     check [extract settling set_worst_a.raw] [list \
         fullscale_ns [fullscale 0.3 0.7] 0.01 \
-        step3_ns [fullscale 0.3 0.7] 0.01 \
-        step6_ns [fullscale 0.3 0.5] 0.01 \
+        step10_ns [fullscale 0.3 0.7] 0.01 \
+        step20_ns [fullscale 0.3 0.5] 0.01 \
         carry_ns [carry 0.3 0.8] 0.01 \
-        step12_ns [carry 0.3 0.8] 0.01 \
-        step15_ns [carry 0.3 0.4] 0.01 \
+        step40_ns [carry 0.3 0.8] 0.01 \
+        step50_ns [carry 0.3 0.4] 0.01 \
         carry_glitch_pvs [impulse 0.8] 0.01]
 } -result {}
 
 test settling-worst-last {the slower full-scale and carry steps come last} -body {
     check [extract settling set_worst_b.raw] [list \
         fullscale_ns [fullscale 0.3 0.7] 0.01 \
-        step3_ns [fullscale 0.3 0.5] 0.01 \
-        step6_ns [fullscale 0.3 0.7] 0.01 \
+        step10_ns [fullscale 0.3 0.5] 0.01 \
+        step20_ns [fullscale 0.3 0.7] 0.01 \
         carry_ns [carry 0.3 0.8] 0.01 \
-        step12_ns [carry 0.3 0.4] 0.01 \
-        step15_ns [carry 0.3 0.8] 0.01 \
+        step40_ns [carry 0.3 0.4] 0.01 \
+        step50_ns [carry 0.3 0.8] 0.01 \
         carry_glitch_pvs [impulse 0.8] 0.01]
 } -result {}
 
@@ -70,8 +71,8 @@ test settling-glitch-first-positive {a +20 pVs glitch ahead of a -12 pVs glitch}
     check [extract settling set_glitch_a.raw] [list \
         carry_glitch_pvs 20 0.1 \
         carry_ns [triangle 40] 0.01 \
-        step12_ns [triangle 40] 0.01 \
-        step15_ns [triangle 24] 0.01 \
+        step40_ns [triangle 40] 0.01 \
+        step50_ns [triangle 24] 0.01 \
         fullscale_ns [fullscale 0.3 0.5] 0.01]
 } -result {}
 
@@ -79,8 +80,24 @@ test settling-glitch-last-negative {a +12 pVs glitch ahead of a -20 pVs glitch} 
     check [extract settling set_glitch_b.raw] [list \
         carry_glitch_pvs 20 0.1 \
         carry_ns [triangle 40] 0.01 \
-        step12_ns [triangle 24] 0.01 \
-        step15_ns [triangle 40] 0.01]
+        step40_ns [triangle 24] 0.01 \
+        step50_ns [triangle 40] 0.01]
+} -result {}
+
+# Slow tails count against the step
+test settling-tail {a 3 LSB tail of tau 30 ns after the full-scale rise is measured} -body {
+    # The hold ends with the tail still 3 exp(-hold / tau) LSB short, which also shrinks the LSB
+    set hold [expr {($sequence::settling_hold - 1) * 10 + 9.5 - 0.3}]
+    set residual [expr {3 * exp(-$hold / 30)}]
+    set k [expr {(255 - $residual) / 255}]
+    set tail [expr {0.3 + 30 * log(3 / (0.5 * $k + $residual))}]
+    check [extract settling set_tail.raw] [list \
+        fullscale_ns $tail 0.05 \
+        step10_ns $tail 0.05]
+} -result {}
+
+test settling-drift {holds of code 0 that end 0.3 LSB apart fail} -body {
+    fails [extract settling set_drift.raw] {not reached its static value}
 } -result {}
 
 # Bit order, polarity and alignment fail

@@ -1,20 +1,46 @@
 * Data for the settling bench, written by scripts/stimulus.tcl (do not edit)
 
-.param tclk=10n tedge=50n codes=18
+.param tclk=10n tedge=50n codes=60 hold=10
 
-vdata7 data7 0 pwl(0 {vddd} 51n {vddd} 51.15n 0 81n 0 81.15n {vddd} 111n {vddd}
-+ 111.15n 0 171n 0 171.15n {vddd} 201n {vddd} 201.15n 0)
-vdata6 data6 0 pwl(0 0 81n 0 81.15n {vddd} 111n {vddd} 111.15n 0 141n 0
-+ 141.15n {vddd} 171n {vddd} 171.15n 0 201n 0 201.15n {vddd})
-vdata5 data5 0 pwl(0 0 81n 0 81.15n {vddd} 111n {vddd} 111.15n 0 141n 0
-+ 141.15n {vddd} 171n {vddd} 171.15n 0 201n 0 201.15n {vddd})
-vdata4 data4 0 pwl(0 0 81n 0 81.15n {vddd} 111n {vddd} 111.15n 0 141n 0
-+ 141.15n {vddd} 171n {vddd} 171.15n 0 201n 0 201.15n {vddd})
-vdata3 data3 0 pwl(0 0 81n 0 81.15n {vddd} 111n {vddd} 111.15n 0 141n 0
-+ 141.15n {vddd} 171n {vddd} 171.15n 0 201n 0 201.15n {vddd})
-vdata2 data2 0 pwl(0 0 81n 0 81.15n {vddd} 111n {vddd} 111.15n 0 141n 0
-+ 141.15n {vddd} 171n {vddd} 171.15n 0 201n 0 201.15n {vddd})
-vdata1 data1 0 pwl(0 0 81n 0 81.15n {vddd} 111n {vddd} 111.15n 0 141n 0
-+ 141.15n {vddd} 171n {vddd} 171.15n 0 201n 0 201.15n {vddd})
-vdata0 data0 0 pwl(0 0 81n 0 81.15n {vddd} 111n {vddd} 111.15n 0 141n 0
-+ 141.15n {vddd} 171n {vddd} 171.15n 0 201n 0 201.15n {vddd})
+vdata7 data7 0 pwl(0 {vddd} 51n {vddd} 51.15n 0 151n 0 151.15n {vddd} 251n {vddd}
++ 251.15n 0 451n 0 451.15n {vddd} 551n {vddd} 551.15n 0)
+vdata6 data6 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
++ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
+vdata5 data5 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
++ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
+vdata4 data4 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
++ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
+vdata3 data3 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
++ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
+vdata2 data2 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
++ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
+vdata1 data1 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
++ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
+vdata0 data0 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
++ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
+
+* latches at the reset code
+.ic v(xdut.xlatch0.m)=1.8 v(xdut.xlatch0.mb)=0 v(xdut.q0)=1.8 v(xdut.qb0)=0
+.ic v(xdut.xlatch1.m)=1.8 v(xdut.xlatch1.mb)=0 v(xdut.q1)=1.8 v(xdut.qb1)=0
+.ic v(xdut.xlatch2.m)=1.8 v(xdut.xlatch2.mb)=0 v(xdut.q2)=1.8 v(xdut.qb2)=0
+.ic v(xdut.xlatch3.m)=1.8 v(xdut.xlatch3.mb)=0 v(xdut.q3)=1.8 v(xdut.qb3)=0
+.ic v(xdut.xlatch4.m)=0 v(xdut.xlatch4.mb)=1.8 v(xdut.q4)=0 v(xdut.qb4)=1.8
+.ic v(xdut.xlatch5.m)=0 v(xdut.xlatch5.mb)=1.8 v(xdut.q5)=0 v(xdut.qb5)=1.8
+.ic v(xdut.xlatch6.m)=0 v(xdut.xlatch6.mb)=1.8 v(xdut.q6)=0 v(xdut.qb6)=1.8
+.ic v(xdut.xlatch7.m)=0 v(xdut.xlatch7.mb)=1.8 v(xdut.q7)=0 v(xdut.qb7)=1.8
+.ic v(xdut.xlatch8.m)=0 v(xdut.xlatch8.mb)=1.8 v(xdut.q8)=0 v(xdut.qb8)=1.8
+.ic v(xdut.xlatch9.m)=0 v(xdut.xlatch9.mb)=1.8 v(xdut.q9)=0 v(xdut.qb9)=1.8
+.ic v(xdut.xlatch10.m)=0 v(xdut.xlatch10.mb)=1.8 v(xdut.q10)=0 v(xdut.qb10)=1.8
+.ic v(xdut.xlatch11.m)=0 v(xdut.xlatch11.mb)=1.8 v(xdut.q11)=0 v(xdut.qb11)=1.8
+.nodeset v(xdut.xlatch0.m)=1.8 v(xdut.xlatch0.mb)=0 v(xdut.q0)=1.8 v(xdut.qb0)=0
+.nodeset v(xdut.xlatch1.m)=1.8 v(xdut.xlatch1.mb)=0 v(xdut.q1)=1.8 v(xdut.qb1)=0
+.nodeset v(xdut.xlatch2.m)=1.8 v(xdut.xlatch2.mb)=0 v(xdut.q2)=1.8 v(xdut.qb2)=0
+.nodeset v(xdut.xlatch3.m)=1.8 v(xdut.xlatch3.mb)=0 v(xdut.q3)=1.8 v(xdut.qb3)=0
+.nodeset v(xdut.xlatch4.m)=0 v(xdut.xlatch4.mb)=1.8 v(xdut.q4)=0 v(xdut.qb4)=1.8
+.nodeset v(xdut.xlatch5.m)=0 v(xdut.xlatch5.mb)=1.8 v(xdut.q5)=0 v(xdut.qb5)=1.8
+.nodeset v(xdut.xlatch6.m)=0 v(xdut.xlatch6.mb)=1.8 v(xdut.q6)=0 v(xdut.qb6)=1.8
+.nodeset v(xdut.xlatch7.m)=0 v(xdut.xlatch7.mb)=1.8 v(xdut.q7)=0 v(xdut.qb7)=1.8
+.nodeset v(xdut.xlatch8.m)=0 v(xdut.xlatch8.mb)=1.8 v(xdut.q8)=0 v(xdut.qb8)=1.8
+.nodeset v(xdut.xlatch9.m)=0 v(xdut.xlatch9.mb)=1.8 v(xdut.q9)=0 v(xdut.qb9)=1.8
+.nodeset v(xdut.xlatch10.m)=0 v(xdut.xlatch10.mb)=1.8 v(xdut.q10)=0 v(xdut.qb10)=1.8
+.nodeset v(xdut.xlatch11.m)=0 v(xdut.xlatch11.mb)=1.8 v(xdut.q11)=0 v(xdut.qb11)=1.8
