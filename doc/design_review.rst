@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, and the cases below were 
 working concrete examples through it. Each row gives the failing case, its severity, what the
 design does about it and the run of this project that covers it. The runs are benches of the
 sign-off configuration ``signoff/tubsteerdac.toml`` unless another file is named. Rows 12 and 13
-come from a second reading of the plan against the specification.
+come from a second reading of the plan against the specification. Rows 14 to 20 come from a
+reading of the first cut and of the plan for the drawn array, each shown by a simulation or a
+synthetic record.
 
 .. list-table::
    :header-rows: 1
@@ -101,10 +103,15 @@ come from a second reading of the plan against the specification.
        gate lifts the tail above the point where the switch stays saturated at full scale.
      - medium
      - The case held: at ss_hot with VDDD at 1.98 V and VDDA at 1.62 V the on switch sat 96 mV
-       inside triode at full scale. The pin table now allows VDDD at most 0.15 V above VDDA,
-       where the switch keeps 72 mV of margin.
+       inside triode at full scale. The pin table first allowed 0.15 V, where ss_hot keeps
+       81 mV, but at ff, 125 C and passives high the switch sat 28 mV inside triode with VDDD
+       0.15 V above VDDA. The pin table now allows at most 0.05 V, where that crossing keeps
+       44 mV.
      - rows settling_vddd_high_ns, switch_margin_vddd_high_v and superposition_vddd_high_lsb of
-       ``signoff/tubsteerdac.toml`` (settling and superposition at ss_hot with VDDD at 1.77 V)
+       ``signoff/tubsteerdac.toml`` (settling and superposition at ss_hot with VDDD at 1.77 V),
+       row switch_margin_ff_hot_v (ff_cold moved to 125 C and 1.62 V, VDDD at 1.67 V), and row
+       switch_margin_vddd_high_v of the corner crossings (ff, 125 C, passives high, VDDD at
+       1.67 V), which no locked corner can express because a corner keeps its passives
    * - 13
      - The start-up figure compared the current only with its own later value, so a servo that
        rests at a wrong current, or at none, read as a perfect start.
@@ -114,3 +121,70 @@ come from a second reading of the plan against the specification.
        1 % away from it reports the whole 10 us window, which fails the row.
      - startup bench at every corner (``settle_us``, ``final_error_pct_iref_steady``,
        ``final_error_pct_iref_ramped``)
+   * - 14
+     - The operating point is not a logic state. With CLK low every master holds, ngspice leaves
+       it metastable and both slave outputs low, so both switch gates of every cell sit near
+       1 V and starve the cells. When the latches resolve, VCAS jumps and recovers with a time
+       constant near 30 ns, which moved the first code-0 hold of the settling bench by
+       0.94 LSB at sf, -40 C, 1.62 V, and took the start-up reference 2 % low.
+     - high
+     - Transient benches start from ``.ic`` lines that set every latch to code 128. The
+       servo_loop bench finds its operating point by ngspice's transient op and withholds its
+       figures if a latch is unresolved. The start-up reference comes from a settled 1 us run.
+       The settling bench holds each code for 10 periods and its extractor fails when two holds
+       of one code end more than 0.1 LSB apart.
+     - servo_loop bench at every corner (``latch_split_fraction``), settling bench at every
+       corner, tcltest case ``settling-drift``
+   * - 15
+     - A step's final value was read at the end of its three-period hold, so a tail slower than
+       about 30 ns was invisible. A synthetic full-scale step with a slow 3 LSB tail read as
+       settled in 3.98 ns.
+     - medium
+     - Each step is measured against the static value of its final code, read at the end of a
+       10-period hold, and repeated holds must agree (row 14).
+     - tcltest cases ``settling-tail`` (the tail is measured, 48 ns) and ``settling-drift``
+   * - 16
+     - The settling bench read the array switch's V_dsat through the array's device names, which
+       sign-off renumbers in an extraction, so every settling row would have been void once the
+       array was drawn.
+     - high
+     - V_dsat comes from the replica's on switch in dac_bias, which carries the unit current at
+       the same gate voltage. tail0 to tail11 are labelled in the array's top cell.
+     - settling bench on the extracted array at every corner (``switch_saturation_margin_v``,
+       ``tail_min_v_N``)
+   * - 17
+     - The bench include gave VDDD a default with ``.param``, which came after the corner's own
+       value and overrode it, so every earlier run at ss_cold, ss_hot and ff_cold had VDDD at
+       1.8 V.
+     - high
+     - The default is removed. The servo_loop bench prints VDDD minus VDDA at its operating
+       point.
+     - row supply_offset_v at every corner (within 20 mV)
+   * - 18
+     - VCAS is lifted by IREF through res_high_po, so at ss, 125 C, 1.62 V with passives low the
+       array source keeps only 27 mV of V_DS - V_dsat at full scale (127 mV at ss_hot), and the
+       cell's output resistance falls.
+     - low
+     - No row is lost there (superposition 0.074 LSB, full-scale settling 2.81 ns, swing
+       0.686 V), so the lift is unchanged. A longer lift resistor would move the same margin
+       from the cascode at ss_hot. The notes on the servo keep the case.
+     - crossing ss_hot_rlow of ``crossings/tubsteerdac_crossings.toml`` (superposition,
+       settling, fullscale, startup)
+   * - 19
+     - CI could not come near 30 minutes with the extracted array, the start-up bench's two
+       20 us runs and the faults, which rerun their rows at every corner.
+     - high
+     - The start-up bench stays on dac_core and runs the ramp plus 5.5 us in both IREF cases.
+       The circuit fault is aimed at the servo's phase margin, whose bench takes under a minute,
+       and the layout fault at LVS. The extraction splits every finger, so the array has 224
+       transistors and a linearity ramp takes about 11 CPU-minutes.
+     - README, section on run times (the whole CI run and one linearity ramp)
+   * - 20
+     - Corners beyond the four locked ones had never run: sf and fs, fast and hot at low
+       supply, slow at high supply, and passives against transistors.
+     - medium
+     - Fourteen crossings ran once outside CI on the superposition, settling, servo_loop and
+       fullscale benches, and start-up at four of them. Every row held but the VDDD case of
+       row 12.
+     - ``make crossings`` (``crossings/tubsteerdac_crossings.toml``), figures in the notes on
+       corner crossings

@@ -27,3 +27,14 @@ Junction areas in the wrong unit
    widths and lengths in um, so they read these as 7.54e-12 um2 and 2.32e-6 um, and the array
    ran with no junction capacitance at all. The areas are now in um2 and the perimeters in um,
    without suffixes, as the other blocks give them.
+
+VDDD above VDDA, fast and hot
+   The pin table first allowed VDDD up to 0.15 V above VDDA. At ff, 125 C, VDDA 1.62 V, VDDD
+   1.77 V and passives high, the on switch sat 28 mV inside triode at full scale (row
+   switch_margin_vddd_high_v of the corner crossings). The switch's V_DS - V_dsat is about
+   V(OUTN) - VDDD + V_th, so its own width does not move it. It is smallest where the
+   nfet_01v8_lvt threshold is lowest (fast, hot) and OUTN falls furthest (passives high). The
+   gate's high level is VDDD, and the driver has no VDDA to clamp it to, so the rule was
+   changed instead of the circuit. With VDDD at 1.62, 1.67 and 1.77 V the margin was 85, 44
+   and -28 mV, and it reaches zero near 0.11 V of difference. The pin table now allows VDDD at
+   most 0.05 V above VDDA, which keeps 44 mV at that crossing.

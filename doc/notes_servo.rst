@@ -227,10 +227,19 @@ testbench's sources, whose ramps start at 0, so the operating point was taken wi
 supply at 0 and every figure came out as nothing. The DC and loop decks now start the ramps
 at the final value.
 
+*VCAS lift at ss with passives low and hot.* At ss, 125 C, 1.62 V and passives low the array
+source keeps only 27 mV of V_DS - V_dsat at full scale, against 127 mV at ss_hot. The lift
+under VCAS is IREF through res_high_po, and it falls about 15 % at the low resistor corner
+while the source's V_dsat does not. No row is lost there (superposition 0.074 LSB, full-scale
+settling 2.81 ns), so the lift was not changed. A longer lift resistor would take the same
+margin from the cascode at ss_hot (106 mV), and a lift that does not follow the resistor corner
+is left to a later cut. The figures are in the notes on corner crossings.
+
 Not yet run
 -----------
 
-Mismatch, the crossings of process against passive corners, the sf and fs corners, fast and
-hot at low supply, and noise were not run. The servo was not run inside the core with the
-real array, drivers and switching, so the kick on VCAS and VG from switching and the need for
+Mismatch and noise were not run. The crossings of process against supply, temperature and
+passive corners are in the notes on corner crossings.
+
+The servo was not run inside the core with the real array, drivers and switching, so the kick on VCAS and VG from switching and the need for
 the 1 pF VCAS decoupling are still to be shown by the settling testbench.

@@ -49,8 +49,8 @@ proc latch_states {code} {
         set latch 0
         foreach bit [latch_bits] {
             set high [expr {($code >> $bit) & 1}]
-            set level [expr {$high ? "1.8" : "0"}]
-            set other [expr {$high ? "0" : "1.8"}]
+            set level [expr {$high ? "{vddd}" : "0"}]
+            set other [expr {$high ? "0" : "{vddd}"}]
             lappend lines "$card v(xdut.xlatch$latch.m)=$level v(xdut.xlatch$latch.mb)=$other\
                 v(xdut.q$latch)=$level v(xdut.qb$latch)=$other"
             incr latch

@@ -4,7 +4,7 @@ tubsteerdac is an 8-bit, 100 MS/s differential current-steering DAC, hard IP on 
 
 The DAC is a low-superposition binary-weighted design after Halbert and Shill ("An 18-Bit D/A Converter for High-Performance Digital Audio Applications", section III.a). Bits 1 to 3 come from seven equal 125 uA unit cells wired 4-2-1, with no thermometer decoder. Bits 4 to 8 come from five more unit cells that feed one R-2R ladder on each output. A reference servo holds every unit at 125 uA from a bench reference current, and per-cell latches and switch drivers are clocked from CLK. The IP has no trim, so every linearity figure is untrimmed.
 
-This release is the first cut: every analog block is hand-written SPICE at transistor level and the whole core converts at the typical corner. The front end, the real-number model and the drawn array are not built yet (see [Open items](#open-items)).
+Every analog block is hand-written SPICE at transistor level, and the 12-cell source-and-switch array (`dac_array`) is drawn in Magic from the kit's device generators. Every bench simulates the extracted array with the other blocks as schematics. The front end and the real-number model are not built yet (see [Open items](#open-items)).
 
 ```
  D[7:0] ----------------------> 12 x dac_latch --> 12 x dac_driver --> dac_array (12 cells) --> OUTP, OUTN
@@ -48,12 +48,15 @@ The plot was made from the convert bench at tt (`signoff sim signoff/tubsteerdac
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45, Tcl 8.6 with tcllib, gnuplot and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages and checks that the others are present.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45, Magic, Netgen, KLayout (with its Python module for the layout picture), Tcl 8.6 with tcllib, gnuplot and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages and checks that the others are present.
 
 | Command | What it does |
 |---|---|
 | `make` | Writes the bench stimulus, runs the convert bench at tt and plots `doc/convert.png` |
+| `make layout` | Draws the array into `build/layout/dac_array.gds` and plots `doc/layout_array.png` |
 | `make check` | Runs the extractor tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make crossings` | Runs the benches at the corner crossings of `crossings/tubsteerdac_crossings.toml` (not part of CI) |
+| `make mismatch` | Runs the mismatch runs beyond CI (linearity at ss_cold and ss_hot, fullscale at tt, 10 fixed seeds each) |
 
 Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. While items stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 
@@ -62,14 +65,14 @@ Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. While item
 | Pin | Direction | Function |
 |---|---|---|
 | VDDA | supply | 1.62 to 1.98 V. Array, ladders, servo and bias. |
-| VDDD | supply | 1.62 to 1.98 V, at most 0.15 V above VDDA. Clock buffer, latches and drivers. |
+| VDDD | supply | 1.62 to 1.98 V, at most 0.05 V above VDDA. Clock buffer, latches and drivers. |
 | VSS | ground | Common ground. |
 | CLK | input | 100 MHz sample clock. The output updates on its falling edge. |
 | D[7:0] | input | Offset-binary code, D[7] is bit 1 (MSB). |
 | IREF | input | 25 uA sourced into the pin. Sets the unit current (IREF x R1 / R2). |
 | OUTP, OUTN | output | Differential output, 400 ohm to VDDA on each side. |
 
-Both supply pins are meant for the same supply voltage, and VDDD must not exceed VDDA by more than 0.15 V. The on switch's gate sits at VDDD, so VDDD above VDDA lifts the tail under each switch pair. At ss_hot and full scale the switch keeps 0.20 V of V_DS - V_dsat with equal supplies (settling at ss_hot in the CI run) and 72 mV with VDDD 0.15 V above VDDA (row switch_margin_vddd_high_v), so the largest allowed difference is 0.15 V. With VDDD at 1.98 V against 1.62 V the switch fell 96 mV into triode (settling at ss_hot with `--at vddd=1.98`). VDDD below VDDA has not been run.
+Both supply pins are meant for the same supply voltage, and VDDD must not exceed VDDA by more than 0.05 V. The on switch's gate sits at VDDD, so VDDD above VDDA lifts the tail under each switch pair while the output stays put. The switch's margin (V_DS - V_dsat at full scale) is smallest where its threshold is lowest and the output falls furthest, which is ff at 125 C with passives high. There, with VDDA at 1.62 V, it is 85 mV with equal supplies, 44 mV with VDDD 0.05 V above VDDA and -28 mV with VDDD 0.15 V above VDDA, so the switch leaves saturation at about 0.11 V of difference (settling bench of the corner crossings). At ss_hot the same switch keeps 81 mV with VDDD 0.15 V above VDDA (row switch_margin_vddd_high_v, `signoff sim signoff/tubsteerdac.toml settling`). VDDD below VDDA has not been run.
 
 The core (`spice/dac_core.spice`) has two more pins, VGO and VG, the two ends of the servo loop. You must join them. They are separate only so that the loop-gain testbench can open the loop.
 
@@ -87,10 +90,13 @@ The unit current follows IREF and the load follows res_high_po, so the full-scal
 | `benches/` | One ngspice deck per bench, the shared bench conditions (`bench.spice`) and the data stimulus |
 | `scripts/` | The Tcl extractors, the code sequences, the stimulus writer and the plot |
 | `tests/` | tcltest tests of the extractors, with the inputs they read in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the open items |
-| `doc/` | The design review table and the notes of each block |
+| `layout/` | The Magic Tcl script that draws the array, and the script that plots it |
+| `tests/faults/` | The planted faults, each a patch that sign-off applies to a copy |
+| `signoff/` | The sign-off configurations (`tubsteerdac.toml` for the whole DAC, `dac_array.toml` for the drawn array), the locked limits and the open items |
+| `crossings/` | The configuration of the corner crossings, run outside CI |
+| `doc/` | The design review table, the notes of each block, the crossings and the mismatch runs |
 
-`benches/stimulus/*.spice` are written by `scripts/stimulus.tcl`, and `tests/cases/*` by `tests/make_cases.tcl`. Both are committed with their generators.
+`benches/stimulus/*.spice` are written by `scripts/stimulus.tcl`, `tests/cases/*` by `tests/make_cases.tcl` and `doc/layout_array.png` by `layout/plot_layout.py`. Each is committed with its generator.
 
 ## Run times
 
@@ -98,4 +104,6 @@ One linearity ramp (256 codes at 100 MS/s, the whole core at transistor level, o
 
 ## Open items
 
-`signoff/pending` lists every row not met or not built yet, with its reason. The front end, the real-number model, the drawn array with its own configuration and the four planted faults are not built yet. Mismatch is run on the linearity bench only (10 fixed seeds at tt). No corner crossing outside the four locked corners has been run, and VDDD below VDDA has not been run.
+`signoff/pending` lists every row and part not met or not built yet, with its reason. The front end with its flow, the real-number model, their rows, the two planted faults that go with them and the datasheet are not built yet.
+
+CI draws mismatch on the linearity bench only (10 fixed seeds at tt). The same seeds were run once at ss_cold and ss_hot on the linearity bench and at tt on the fullscale bench, and every figure held (see `doc/mismatch.rst`). Fourteen corner crossings outside the four locked corners were run once on the superposition, settling, servo_loop and fullscale benches, and start-up at four of them (see `doc/crossings.rst`). Every row held there except the on switch's margin with VDDD 0.15 V above VDDA, which set the pin rule at 0.05 V. Linearity, power and convert were not run at the crossings, and VDDD below VDDA has not been run. Noise was not estimated.
