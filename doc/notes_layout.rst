@@ -182,7 +182,10 @@ about the centroid. A metal-1 rail 2 um wide would drop 5.2 mV from column 1 to 
 Results
 -------
 
-These results come from ``signoff run signoff/dac_array.toml``, which ended SIGNOFF PASS.
+These results come from ``signoff run signoff/dac_array.toml`` as run by ``bash .ci/run`` on a
+fresh clone of this release, which ended SIGNOFF PASS. In that run every corner's VDDD equals
+its VDDA. An earlier run, with a bench include that held VDDD at 1.8 V at every corner, gave
+0.023 to 0.036 LSB.
 
 .. list-table:: Sign-off of the drawn array
    :header-rows: 1
@@ -208,13 +211,13 @@ These results come from ``signoff run signoff/dac_array.toml``, which ended SIGN
    * - Corner
      - Error (LSB)
    * - tt
-     - 0.031
+     - 0.037
    * - ss_cold
-     - 0.023
+     - 0.029
    * - ss_hot
-     - 0.036
+     - 0.056
    * - ff_cold
-     - 0.025
+     - 0.048
 
 The array's bench includes ``spice/dac_core.spice``, so the other blocks of the core are
 simulated from their schematics there. The run notes them as kit devices that are in no

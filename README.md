@@ -17,30 +17,39 @@ Each unit cell steers its current to one of the two outputs. OUTN receives the c
 
 ## Results
 
-Every figure below is from the schematic (transistor level, estimated wire loads, no extraction). Unless a row says otherwise it comes from `signoff run signoff/tubsteerdac.toml` as run by `bash .ci/run` on a fresh clone of this release, and gives the worst value over the four corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_cold (1.98 V, -40 C, passives low). The linearity rows are the worst of 10 fixed-seed mismatch samples at tt.
+Every figure below simulates the extraction of the drawn array (Magic, capacitance only) with every other block as its schematic with estimated wire loads. It comes from `signoff run signoff/tubsteerdac.toml` as run by `bash .ci/run` on a fresh clone of this release, unless a row says otherwise, and gives the worst value over the four corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_cold (1.98 V, -40 C, passives low). VDDD equals VDDA at each corner. The linearity rows are the worst of 10 fixed-seed mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Other corners or samples | Bench |
 |---|---|---|---|---|---|
-| superposition_lsb | at most 0.25 LSB | 0.038 LSB | ff_cold | from 0.027 | superposition |
-| dnl_lsb | at most 0.6 LSB | 0.34 LSB | tt, sample 7 | from 0.078 | linearity |
-| inl_lsb | at most 1 LSB | 0.28 LSB | tt, sample 7 | from 0.094 | linearity |
-| settling_fullscale_ns | at most 5 ns | 4.12 ns | ss_hot | from 2.23 | settling |
-| settling_carry_ns | at most 5 ns | 0.70 ns | ss_cold | from 0.32 | settling |
-| servo_phase_margin_deg | at least 55 deg | 64.6 deg | ff_cold | up to 74.4 | servo_loop |
-| startup_us | at most 5 us | 0.109 us | ss_hot | from 0.052 | startup |
-| power_mw | at most 10 mW | 3.37 mW | tt | | power |
-| function_typ_lsb | at most 1 LSB | 0.010 LSB | tt | | convert |
-| function_swing_vppd | 0.60 to 1.00 V | 0.647 V | ff_cold | up to 0.918 | fullscale |
-| glitch_pvs (stretch) | at most 10 pV·s | 0.74 pV·s | ss_cold | from 0.36 | settling |
-| settling_vddd_high_ns (own) | at most 5 ns | 4.04 ns | ss_hot, VDDD 1.77 V | | settling |
-| switch_margin_vddd_high_v (own) | at least 0 V | 0.072 V | ss_hot, VDDD 1.77 V | | settling |
-| superposition_vddd_high_lsb (own) | at most 0.25 LSB | 0.031 LSB | ss_hot, VDDD 1.77 V | | superposition |
+| superposition_lsb | at most 0.25 LSB | 0.056 LSB | ss_hot | from 0.029 | superposition |
+| array_superposition_lsb | at most 0.25 LSB | 0.056 LSB | ss_hot | from 0.029 | array_superposition, in `signoff/dac_array.toml` |
+| dnl_lsb | at most 0.6 LSB | 0.44 LSB | tt, sample 9 | from 0.10 | linearity |
+| inl_lsb | at most 1 LSB | 0.28 LSB | tt, sample 9 | from 0.087 | linearity |
+| settling_fullscale_ns | at most 5 ns | 4.32 ns | ss_hot | from 2.40 | settling |
+| settling_carry_ns | at most 5 ns | 0.70 ns | ss_cold | from 0.33 | settling |
+| servo_phase_margin_deg | at least 55 deg | 64.2 deg | ff_cold | up to 74.1 | servo_loop |
+| startup_us | at most 5 us | 0.110 us | ss_hot | from 0.052 | startup |
+| power_mw | at most 10 mW | 3.38 mW | tt | | power |
+| function_typ_lsb | at most 1 LSB | 0.015 LSB | tt | | convert |
+| function_swing_vppd | 0.60 to 1.00 V | 0.651 V | ff_cold | up to 0.915 | fullscale |
+| glitch_pvs (stretch) | at most 10 pV·s | 0.68 pV·s | ss_cold | from 0.18 | settling |
+| supply_offset_v (own) | -0.02 to 0.02 V | 0.0018 V | tt | from 0.0017 | servo_loop |
+| settling_vddd_high_ns (own) | at most 5 ns | 4.25 ns | ss_hot, VDDD 1.77 V | | settling |
+| switch_margin_vddd_high_v (own) | at least 0 V | 0.081 V | ss_hot, VDDD 1.77 V | | settling |
+| superposition_vddd_high_lsb (own) | at most 0.25 LSB | 0.052 LSB | ss_hot, VDDD 1.77 V | | superposition |
+| switch_margin_ff_hot_v (own) | at least 0 V | 0.144 V | ff, 125 C, VDDA 1.62 V, VDDD 1.67 V, passives low | | settling |
 | sfdr_db, model_inl_agreement_lsb, sfdr_stretch_db | | not built yet | | | the model |
 | logic_failures, flow rows | | not built yet | | | the front end |
 
+`signoff run signoff/dac_array.toml` in the same CI run ended SIGNOFF PASS: no DRC error in KLayout or Magic, an LVS match in Netgen and array_superposition_lsb met at every corner, on a drawn area of 9430 um2 (440.9 um by 21.4 um). Both planted faults were caught. The layout fault (an open source finger) failed LVS, and the circuit fault (the servo's Miller capacitor on VSS) took the phase margin down to 5.1 to 12.6 deg.
+
 The convert bench also prints the transistors' SFDR of its 128-sample sine, 57.4 dB at tt. That equals the SFDR of the quantized codes alone, so the figure is limited by the test signal and not by the circuit.
 
-The settling bench also prints the tail's lowest point during each measured step against its settled value, the crossing level of the switch gates and the delay from the CLK pin to the switch gates. In the same run the tail fell by at most 0.07 V during a step, the gates crossed at 94 % to 98 % of VDDD, and the clock path took 0.29 ns (ff_cold) to 0.66 ns (ss_cold).
+The settling bench also prints the tail's lowest point during each measured step against its settled value, the crossing level of the switch gates and the delay from the CLK pin to the switch gates. In the same run the tail fell by at most 0.09 V during a step (ff_cold), the gates crossed at 91 % to 96 % of VDDD, and the clock path took 0.30 ns (ff_cold) to 0.67 ns (ss_cold).
+
+![Layout of the array](doc/layout_array.png)
+
+The layout picture is made by `make layout` from the GDS that `layout/dac_array.tcl` writes.
 
 ![Converted ramp and sine at tt](doc/convert.png)
 
@@ -72,7 +81,7 @@ Only `SIGNOFF PASS`, the last line of a `signoff run`, is signed off. While item
 | IREF | input | 25 uA sourced into the pin. Sets the unit current (IREF x R1 / R2). |
 | OUTP, OUTN | output | Differential output, 400 ohm to VDDA on each side. |
 
-Both supply pins are meant for the same supply voltage, and VDDD must not exceed VDDA by more than 0.05 V. The on switch's gate sits at VDDD, so VDDD above VDDA lifts the tail under each switch pair while the output stays put. The switch's margin (V_DS - V_dsat at full scale) is smallest where its threshold is lowest and the output falls furthest, which is ff at 125 C with passives high. There, with VDDA at 1.62 V, it is 85 mV with equal supplies, 44 mV with VDDD 0.05 V above VDDA and -28 mV with VDDD 0.15 V above VDDA, so the switch leaves saturation at about 0.11 V of difference (settling bench of the corner crossings). At ss_hot the same switch keeps 81 mV with VDDD 0.15 V above VDDA (row switch_margin_vddd_high_v, `signoff sim signoff/tubsteerdac.toml settling`). VDDD below VDDA has not been run.
+Both supply pins are meant for the same supply voltage, and VDDD must not exceed VDDA by more than 0.05 V. The on switch's gate sits at VDDD, so VDDD above VDDA lifts the tail under each switch pair while the output stays put. The switch's margin (V_DS - V_dsat at full scale) is smallest where its threshold is lowest and the output falls furthest, which is ff at 125 C with passives high. There, with VDDA at 1.62 V, it is 85 mV with equal supplies, 44 mV with VDDD 0.05 V above VDDA and -28 mV with VDDD 0.15 V above VDDA, so the switch leaves saturation at about 0.11 V of difference (settling bench of the corner crossings). At ss_hot the same switch keeps 81 mV with VDDD 0.15 V above VDDA (row switch_margin_vddd_high_v in the CI run). VDDD below VDDA has not been run.
 
 The core (`spice/dac_core.spice`) has two more pins, VGO and VG, the two ends of the servo loop. You must join them. They are separate only so that the loop-gain testbench can open the loop.
 
@@ -80,7 +89,7 @@ The core (`spice/dac_core.spice`) has two more pins, VGO and VG, the two ends of
 
 D must be stable from 1 ns after the rising edge of CLK until the falling edge, when the latches take it and the output updates. Without the front end, the output follows D by half a period. D must not change within about 0.13 ns after the rising edge, because both latch stages are open briefly there.
 
-The unit current follows IREF and the load follows res_high_po, so the full-scale swing follows the resistor corner and temperature (0.65 V at ff_cold to 0.92 V at ss_hot). The bench's 1 Mohm on IREF takes about 0.7 uA, so full scale at tt is 0.772 V and code 128 sits at +0.5 LSB.
+The unit current follows IREF and the load follows res_high_po, so the full-scale swing follows the resistor corner and temperature (0.65 V at ff_cold to 0.91 V at ss_hot in the CI run). The bench's 1 Mohm on IREF takes about 0.7 uA, so full scale at tt is 0.772 V and code 128 sits at +0.5 LSB.
 
 ## Files
 
@@ -100,7 +109,7 @@ The unit current follows IREF and the load follows res_high_po, so the full-scal
 
 ## Run times
 
-One linearity ramp (256 codes at 100 MS/s, the whole core at transistor level, one ngspice thread) took 357 to 395 s in the CI run above, with ten seeds sharing eight cores. The start-up bench is the longest, at 21 to 24 minutes for each corner, because the clock runs through both 20 us supply-ramp runs. The whole `make check` of that CI run took 1906 s (32 minutes) on an 8-core machine.
+The CI run above took 3375 s (56 minutes) for the whole `make check` on an 8-core machine, 313 CPU-minutes in all. The extraction splits every finger, so the drawn array holds 224 transistors where its schematic had 56, and one linearity ramp (256 codes at 100 MS/s, one ngspice thread) took 696 to 815 s there, with ten seeds and the other benches sharing the eight cores. The start-up bench is the longest, at 27 to 31 minutes for each corner, because the clock runs through a 1 us reference run and both 15.5 us supply-ramp runs. One settling run took 7 to 9 minutes, the convert bench 15 minutes, and the array's own configuration 2 minutes with its DRC, LVS and fault.
 
 ## Open items
 
