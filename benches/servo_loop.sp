@@ -28,14 +28,14 @@ foreach latch 0 1 2 3 4 5 6 7 8 9 10 11
   end
 end
 echo "latch_split_fraction = $&resolved"
-
-* report the supply difference, which the corners set
-let supply_offset = v(vddd) - v(vdda)
-echo "supply_offset_v = $&supply_offset"
 if resolved < 0.9
   echo "servo_loop: a latch is unresolved at the operating point, so no loop figures are given"
   quit 1
 end
+
+* report the supply difference, which the corners set
+let supply_offset = v(vddd) - v(vdda)
+echo "supply_offset_v = $&supply_offset"
 
 * report the saturation margins of the OTA's input pair and mirror
 let pair_plus = abs(@m.xdut.xota.xminp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xota.xminp.msky130_fd_pr__nfet_01v8[vdsat])
