@@ -21,7 +21,8 @@ $(STIMULUS) &: scripts/stimulus.tcl scripts/sequences.tcl
 # run the main job, the convert bench at tt
 convert: $(CONVERT_RUN)/sim.log
 
-$(CONVERT_RUN)/sim.log: stimulus benches/convert.sp benches/bench.spice spice/*.spice scripts/convert.tcl
+$(CONVERT_RUN)/sim.log: stimulus benches/convert.sp benches/bench.spice spice/*.spice scripts/convert.tcl \
+		build/frontend/dac_frontend.spice
 	mkdir -p $(CONVERT_RUN)
 	$(SIGNOFF) sim signoff/tubsteerdac.toml convert --corner tt > $@.part
 	mv $@.part $@
@@ -46,18 +47,18 @@ doc/layout_array.png: build/layout/dac_array.gds layout/plot_layout.py
 test:
 	$(TCLSH) tests/all.tcl
 
-signoff: stimulus build/layout/dac_array.gds
+signoff: stimulus build/layout/dac_array.gds frontend
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
 # run the corner crossings outside the locked corners, which CI leaves out
-crossings: stimulus build/layout/dac_array.gds
+crossings: stimulus build/layout/dac_array.gds frontend
 	$(SIGNOFF) run crossings/tubsteerdac_crossings.toml $(CROSSINGS_FLAGS)
 
 # run the mismatch samples beyond CI
-mismatch: stimulus build/layout/dac_array.gds
+mismatch: stimulus build/layout/dac_array.gds frontend
 	$(SIGNOFF) run crossings/tubsteerdac_mismatch.toml $(MISMATCH_FLAGS)
 
 check: test signoff
@@ -66,3 +67,31 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# run the front end through the OpenROAD flow and write its netlist for SPICE
+OPENROAD ?= openroad
+export FLOW_HOME ?= /opt/orfs/flow
+FRONTEND_RESULTS := build/frontend/results/sky130hd/dac_frontend/base
+.PHONY: frontend
+frontend: $(FRONTEND_RESULTS)/6_final.odb build/frontend/dac_frontend.spice
+
+$(FRONTEND_RESULTS)/6_final.odb: rtl/dac_frontend.sv flow/config.mk flow/dac_frontend.sdc flow/post_cts.tcl flow/run.sh
+	flow/run.sh
+
+build/frontend/dac_frontend.spice: $(FRONTEND_RESULTS)/6_final.odb scripts/frontend_spice.tcl
+	$(OPENROAD) -exit -no_init scripts/frontend_spice.tcl
+
+# plot the datasheet's curves from the last make check
+SIGNOFF_RUN ?= build/signoff/tubsteerdac
+DATASHEET_PLOTS := doc/datasheet_linearity.png doc/datasheet_steps.png doc/datasheet_spectrum.png
+.PHONY: datasheet $(DATASHEET_PLOTS)
+datasheet: $(DATASHEET_PLOTS) doc/layout_array.png
+
+doc/datasheet_linearity.png: scripts/plot_datasheet.tcl
+	$(TCLSH) scripts/plot_datasheet.tcl linearity $(SIGNOFF_RUN) $@ | $(GNUPLOT)
+
+doc/datasheet_steps.png: scripts/plot_datasheet.tcl
+	$(TCLSH) scripts/plot_datasheet.tcl steps $(SIGNOFF_RUN) $@ ss_hot | $(GNUPLOT)
+
+doc/datasheet_spectrum.png: scripts/plot_datasheet.tcl
+	$(TCLSH) scripts/plot_datasheet.tcl spectrum $(SIGNOFF_RUN) $@ | $(GNUPLOT)

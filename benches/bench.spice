@@ -1,8 +1,9 @@
 * Bench conditions
 
 * defaults
-* VDDD has no default here, because a later .param would override the corner's value.
-.param latency=0.5
+* VDDD has no default here, because a later .param would override the corner's value. The
+* latency and the second assertion of RST_N (reassert) are defined once, in each stimulus
+* file, so that no deck holds two values of one parameter.
 .param supplystart=1 referencestart=1 ramp=1n
 
 * schedule shared with the extractors
@@ -23,8 +24,8 @@ rsupplyd supplyd vddd 1
 vclock clocksource 0 pulse(0 {vddd} {tclk-50p} 100p 100p {tclk/2-100p} {tclk})
 rclock clocksource clk 200
 
-* reset preamble, released 1 ns after the first rising edge
-vreset resetsource 0 pwl(0 0 {tclk+1n} 0 {tclk+1.15n} {vddd})
+* reset preamble, released 1 ns after the first rising edge, asserted again at reassert
+vreset resetsource 0 pwl(0 0 {tclk+1n} 0 {tclk+1.15n} {vddd} {reassert} {vddd} {reassert+0.15n} 0)
 rreset resetsource rst_n 500
 
 * reference current with 1 Mohm and 1 pF of source impedance

@@ -7,7 +7,8 @@ design does about it and the run of this project that covers it. The runs are be
 sign-off configuration ``signoff/tubsteerdac.toml`` unless another file is named. Rows 12 and 13
 come from a second reading of the plan against the specification. Rows 14 to 20 come from a
 reading of the first cut and of the plan for the drawn array, each shown by a simulation or a
-synthetic record.
+synthetic record. Rows 21 to 24 come from the second reading of the plan for the model and
+the front end.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +62,13 @@ synthetic record.
      - One delay and one time constant for the whole output is a linear filter, so the model's
        SFDR could not see settling.
      - medium
-     - The model is not built yet. It will carry each cell's delay and its own on and off time
-       constants. The convert bench prints the transistors' SFDR for comparison.
-     - convert bench at tt (``sfdr_db``); the model's row is on the pending list
+     - The model carries each cell's switching delay and its own on and off time constants,
+       fitted at each corner and sample from a toggle of each bit alone in the transistor
+       core. Its tone record is the average of each period, which keeps the area of every
+       transition. The model also runs the convert bench's 128-sample sine, which the datasheet
+       compares with the transistors' SFDR of that bench at tt.
+     - model_sfdr at every corner and sample (``sfdr_db``, ``convert_sine_sfdr_db``, the fitted
+       ``msb_delay_on_ps`` to ``msb_tau_off_ps``), convert bench at tt (``sfdr_db``)
    * - 7
      - The front end moves every code by one period and its reset holds code 128 for two more
        edges, so a ramp read on the old schedule loses code 255.
@@ -172,13 +177,17 @@ synthetic record.
        settling, fullscale, startup)
    * - 19
      - CI could not come near 30 minutes with the extracted array, the start-up bench's two
-       20 us runs and the faults, which rerun their rows at every corner.
+       20 us runs, the model's 40 transistor characterisations, the front end in the IP benches
+       and the faults, which rerun their rows at every corner.
      - high
      - The start-up bench stays on dac_core and runs the ramp plus 5.5 us in both IREF cases.
-       The circuit fault is aimed at the servo's phase margin, whose bench takes under a minute,
-       and the layout fault at LVS. The extraction splits every finger, so the array has 224
-       transistors and a linearity ramp takes about 11 CPU-minutes.
-     - README, section on run times (the whole CI run and one linearity ramp)
+       Each model_sfdr run is one deck of 36 periods on dac_core and one Icarus run. The
+       circuit fault of the servo is aimed at the phase margin, the model's circuit fault at
+       a model SFDR row at tt alone without mismatch, the layout fault at LVS and the logic
+       fault at the Icarus testbench. The remaining cost is recorded, not removed: the
+       extraction splits every finger (224 transistors in the array), and the front end's
+       kit cells make the IP benches about 2.5 times slower than the core alone.
+     - README, section on run times (the whole CI run, one model_sfdr run, one linearity ramp)
    * - 20
      - Corners beyond the four locked ones had never run: sf and fs, fast and hot at low
        supply, slow at high supply, and passives against transistors.
@@ -188,3 +197,44 @@ synthetic record.
        row 12.
      - ``make crossings`` (``crossings/tubsteerdac_crossings.toml``), figures in the notes on
        corner crossings
+   * - 21
+     - A circuit fault aimed at the model's agreement with the transistors cannot be caught,
+       because the model takes its parameters from the same faulted netlist. A source drawn
+       19 % small moves both INLs alike.
+     - medium
+     - The model's circuit fault is aimed at a row of the model's own SFDR (sfdr_typ_db, at
+       least 50 dB at tt without mismatch). The slip doubles the ladder's series arm between
+       the output and L4, and the model then reads 39.6 dB.
+     - fault ``tests/faults/ladder_series_arm_doubled.patch`` (fails ``spec:sfdr_typ_db``)
+   * - 22
+     - The front end would have been simulated without junction areas (the kit's cell netlists
+       give only w and l) and without the flow's buffers, and an unconstrained flip-flop at the
+       fast corner clears the latches' open window at the rising edge by only 30 to 80 ps.
+     - medium
+     - The IP benches simulate the flow's final netlist with every kit cell taken from
+       ``signoff extract`` and a kit capacitor for each net's wire load. The flow sets a
+       minimum output delay of -0.26 ns, the window end at ff_cold (0.153 ns) plus at least
+       0.10 ns, and the row clock_window_end_ns holds the window to 0.16 ns. The fullscale
+       bench alternates 0 and 255 on every cycle at every corner, ff_cold included.
+     - flow bench (``hold_slack_ns``), row clock_window_end_ns at ff_cold, row
+       toggle_error_lsb of the fullscale bench on the IP at every corner
+   * - 23
+     - The analog latches have no reset, so with CLK stopped RST_N does not park the output.
+       After power-up it can hold any code from 0 to 255.
+     - low
+     - The pin table and the datasheet state that the output follows RST_N only at the next
+       falling edge of CLK. The fullscale bench asserts RST_N with D at 255 and checks code 128
+       after the first falling edge.
+     - row reset_error_lsb of the fullscale bench on the IP at every corner, and the logic
+       testbench (``logic_failures``), which checks the register at once and the model's
+       output after that edge
+   * - 24
+     - Putting the front end ahead of the latches moves every code by one period, and its
+       synchroniser holds 128 for two more edges.
+     - medium
+     - The dynamic and function benches drive the IP with a latency of 1.5 periods set in
+       their stimulus, and the reset preamble leaves three rising edges before the first code.
+       The static benches and the model's characterisation drive dac_core at 0.5 period.
+     - every extractor's alignment check on the IP benches (settling, convert) and the tcltest
+       cases of a misaligned record
+

@@ -8,21 +8,87 @@ The data sources come from ``benches/stimulus/``, written by ``scripts/stimulus.
 sequences in ``scripts/sequences.tcl``. Before the first code the data sit at code 128, and CLK
 runs for four periods, so every latch is written before the first measured code.
 
-The latency is a parameter (``latency``, 0.5 periods without the front end). The first code's
-update is at ``tedge + latency * tclk``, and each bench writes that time, the period and the
-sample delay (9.5 ns) into ``schedule.txt`` beside its raw file.
+The settling, power, convert and fullscale benches drive the whole IP (``tubsteerdac``), with
+the front end ahead of the analog core. The superposition, linearity, servo_loop and start-up
+benches drive ``dac_core`` alone. The latency follows the device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Latency
+     - Path from a data change to the output
+   * - ``tubsteerdac``
+     - 1.5 periods
+     - D changes 1 ns after a rising edge, the front end registers it on the next rising edge,
+       and the latches take it on the following falling edge
+   * - ``dac_core``
+     - 0.5 period
+     - the latches take D on the falling edge after it changes
+
+The first code's update is at ``tedge + latency * tclk``, and each bench writes that time, the
+period and the sample delay (9.5 ns) into ``schedule.txt`` beside its raw file. ``latency`` is
+defined once, in the stimulus file, and ``bench.spice`` does not define it. ngspice 45 lets the
+last ``.param`` of a name win everywhere, even in expressions written before it, so a default in
+``bench.spice`` would be overridden silently in either direction depending on the order of the
+includes.
+
+RST_N is held low from the start and released 1 ns after the first rising edge. The front end's
+flops start from that reset, so they need no ``.ic`` lines. The parameter ``reassert`` asserts
+RST_N a second time, with the same 150 ps edge through 500 ohm. Every stimulus file except the
+fullscale bench's sets it to 1 s, beyond the end of every run.
 
 Every bench starts from a real logic state. The stimulus files hold ``.ic`` lines that put each
 latch's master and slave in the state of code 128, which a transient keeps while it finds its
-starting point, and ``.nodeset`` lines for the same nodes. The servo_loop bench finds its
-operating point by ngspice's transient op alone and gives no loop figures if any latch is left
-unresolved (``latch_split_fraction`` below 0.9). The start-up bench has no latch lines, because
-its supplies start at zero.
+starting point, and ``.nodeset`` lines for the same nodes. In the IP benches these nodes are one
+level down (``xdut.xcore.xlatch0.m``, ``xdut.xcore.q0``), and so are the settling bench's probes
+(``xdut.xcore.sn0``, ``xdut.xcore.xarray.tail0`` and the replica switch in ``xdut.xcore.xbias``).
+The servo_loop bench finds its operating point by ngspice's transient op alone and gives no loop
+figures if any latch is left unresolved (``latch_split_fraction`` below 0.9). The start-up bench
+has no latch lines, because its supplies start at zero.
 
 The settling bench holds each code for 10 periods. A step is measured against the static value
 of its final code, read in the last period of the hold, and the extractor fails when two holds
 of one code (code 0 and code 127 each come twice) end more than 0.1 LSB apart. The first hold
 (code 0) also gives the bias nodes 150 ns after the start before the first measured step.
+
+The fullscale bench runs this sequence, each hold 3 periods long:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Positions
+     - Data
+     - Figure
+   * - 0 to 2
+     - code 0
+     - static value of code 0 (last sample)
+   * - 3 to 5
+     - code 255
+     - static value of code 255 (last sample), ``swing_vppd``
+   * - 6 to 21
+     - 0, 255, 0, 255 ... (16 codes)
+     - ``toggle_error_lsb``
+   * - 22 to 24
+     - code 128
+     - reference level of the reset case (last sample)
+   * - 25 to 30
+     - code 255, RST_N asserted at the update of position 29
+     - ``reset_error_lsb`` from position 28
+
+``toggle_error_lsb`` is the largest distance of a toggle's sample from the static value of its
+code, and ``reset_error_lsb`` the distance of the first sample after the first falling edge
+after RST_N is asserted from the hold of code 128, both in LSB of the swing (swing / 255). The
+toggles change every bit on every cycle. A front end whose outputs change inside the latches'
+transparent window at the rising edge would put the next code on the output half a period early,
+and the sample 9.5 ns after the update, taken after the next rising edge, would then read the
+other code. Reset reaches the output at the first falling edge after it is asserted, half a
+period later, so the parked code shows one position ahead of a data change made at the same
+instant.
+
+Every measure in the IP benches starts from 1e30, and the deck quits with status 1 when a value
+is still 1e30 after its measure, because a failed ngspice ``.meas`` keeps its old value and
+would otherwise print a stale number.
 
 Failures met
 ------------
@@ -90,3 +156,18 @@ Start-up reference from the operating point
    The start-up bench took its reference current from the operating point, which has unresolved
    latches and no running clock. It now takes the reference from a 1 us run with the supplies up
    and the clock running, read in its last period.
+
+Power average beyond the record
+   The power deck was first checked with its transient cut to 3 ns, and it printed
+   ``supply_mw = 0`` without an error. ngspice's ``meas ... avg`` over a window that lies beyond
+   the record returns 0 instead of failing, so the sentinel check alone does not catch it. The
+   deck now quits with status 1 when the record ends before the averaging window does.
+
+Convert bench past the time-out
+   With the front end in the deck, ``signoff sim signoff/tubsteerdac.toml convert --corner tt``
+   stopped at the default limit of 30 minutes without a figure. The same assembled deck, run by
+   ngspice alone, took 43 minutes (63045 points, against 50120 and about 15 minutes with
+   ``dac_core`` alone), and the extractor then gave the same figures as before to 0.0001 LSB. The
+   front end's cells add as many transistors as the core holds, and its rising-edge activity adds
+   time points in every period. The convert bench needs ``minutes = 60`` in its ``[[bench]]``
+   entry. One settling run at tt took 16 minutes, against 7 to 9 minutes before.

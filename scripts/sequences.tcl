@@ -2,6 +2,7 @@
 
 namespace eval sequence {
     variable hold 3
+    variable toggles 16
     variable settling_hold 10
     variable sine_samples 128
     variable sine_cycles 13
@@ -70,8 +71,23 @@ proc sequence::power {} {
     return [lrange [sequence::sine $power_samples $power_cycles] 0 109]
 }
 
-# Return the two end codes
+# Return the end codes, the toggles, the reference code and the code that reset interrupts
 proc sequence::fullscale {} {
     variable hold
-    return [concat [lrepeat $hold 0] [lrepeat $hold 255]]
+    variable toggles
+    set codes [concat [lrepeat $hold 0] [lrepeat $hold 255]]
+    for {set index 0} {$index < $toggles} {incr index} {
+        lappend codes [expr {$index % 2 ? 255 : 0}]
+    }
+    lappend codes {*}[lrepeat $hold 128] {*}[lrepeat [expr {$hold + 3}] 255]
+    return $codes
+}
+
+# Return the data position at whose update RST_N is asserted
+# Reset reaches the output at the next falling edge, one position ahead of a data change at
+# the same instant, so the first parked sample is the one after the last full hold of 255.
+proc sequence::fullscale_reset {} {
+    variable hold
+    variable toggles
+    return [expr {4 * $hold + $toggles + 1}]
 }

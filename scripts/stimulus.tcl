@@ -8,6 +8,8 @@ set first_edge 50e-9
 set data_offset 1e-9
 set data_edge 150e-12
 set reset_code 128
+set never 1
+set ip_benches {settling convert power fullscale}
 
 # Format one time in seconds for ngspice
 proc seconds {value} {
@@ -43,7 +45,7 @@ proc latch_bits {} {
 # starves every cell and disturbs VCAS for tens of nanoseconds once the latches resolve. A
 # transient holds its start at the .ic values. A nodeset only guides an op, and gmin stepping
 # can drop it, so the op benches check the latches themselves.
-proc latch_states {code} {
+proc latch_states {code core} {
     set lines {}
     foreach card {.ic .nodeset} {
         set latch 0
@@ -51,8 +53,8 @@ proc latch_states {code} {
             set high [expr {($code >> $bit) & 1}]
             set level [expr {$high ? "{vddd}" : "0"}]
             set other [expr {$high ? "0" : "{vddd}"}]
-            lappend lines "$card v(xdut.xlatch$latch.m)=$level v(xdut.xlatch$latch.mb)=$other\
-                v(xdut.q$latch)=$level v(xdut.qb$latch)=$other"
+            lappend lines "$card v($core.xlatch$latch.m)=$level v($core.xlatch$latch.mb)=$other\
+                v($core.q$latch)=$level v($core.qb$latch)=$other"
             incr latch
         }
     }
@@ -60,12 +62,26 @@ proc latch_states {code} {
 }
 
 # Write one stimulus file
+# Each file defines the latency and the second assertion of RST_N, and bench.spice defines
+# neither, because a later .param of the same name overrides the earlier one everywhere.
 proc write_stimulus {path name codes {parameters {}}} {
-    global period first_edge reset_code
+    global period first_edge reset_code never ip_benches
+    if {$name in $ip_benches} {
+        set latency 1.5
+        set core xdut.xcore
+    } else {
+        set latency 0.5
+        set core xdut
+    }
+    if {![dict exists $parameters reassert]} {
+        dict set parameters reassert $never
+    }
+
     set out [open $path w]
     puts $out "* Data for the $name bench, written by scripts/stimulus.tcl (do not edit)"
     puts $out ""
-    set line ".param tclk=[seconds $period] tedge=[seconds $first_edge] codes=[llength $codes]"
+    set line ".param tclk=[seconds $period] tedge=[seconds $first_edge] codes=[llength $codes]\
+        latency=$latency"
     foreach {key value} $parameters {
         append line " $key=$value"
     }
@@ -89,7 +105,7 @@ proc write_stimulus {path name codes {parameters {}}} {
     if {$name ne "startup"} {
         puts $out ""
         puts $out "* latches at the reset code"
-        puts $out [latch_states $reset_code]
+        puts $out [latch_states $reset_code $core]
     }
     close $out
 }
@@ -106,6 +122,11 @@ foreach name {superposition linearity settling convert power fullscale} {
     set parameters {}
     if {$name eq "settling"} {
         set parameters [list hold $sequence::settling_hold]
+    }
+    if {$name eq "fullscale"} {
+        set reassert [expr {$first_edge + [sequence::fullscale_reset] * $period + $data_offset}]
+        set parameters [list hold $sequence::hold toggles $sequence::toggles \
+            reassert [seconds $reassert]]
     }
     write_stimulus [file join $folder $name.spice] $name $codes $parameters
     puts "stimulus: $name, [llength $codes] codes"

@@ -1,6 +1,6 @@
 * Data for the linearity bench, written by scripts/stimulus.tcl (do not edit)
 
-.param tclk=10n tedge=50n codes=256
+.param tclk=10n tedge=50n codes=256 latency=0.5 reassert=1
 
 vdata7 data7 0 pwl(0 {vddd} 51n {vddd} 51.15n 0 1331n 0 1331.15n {vddd})
 vdata6 data6 0 pwl(0 0 691n 0 691.15n {vddd} 1331n {vddd} 1331.15n 0 1971n 0

@@ -1,6 +1,6 @@
 * Data for the startup bench, written by scripts/stimulus.tcl (do not edit)
 
-.param tclk=10n tedge=50n codes=1
+.param tclk=10n tedge=50n codes=1 latency=0.5 reassert=1
 
 vdata7 data7 0 pwl(0 {vddd})
 vdata6 data6 0 pwl(0 0)

@@ -1,6 +1,6 @@
 * Data for the superposition bench, written by scripts/stimulus.tcl (do not edit)
 
-.param tclk=10n tedge=50n codes=16
+.param tclk=10n tedge=50n codes=16 latency=0.5 reassert=1
 
 vdata7 data7 0 pwl(0 {vddd} 51n {vddd} 51.15n 0 131n 0 131.15n {vddd})
 vdata6 data6 0 pwl(0 0 91n 0 91.15n {vddd} 131n {vddd} 131.15n 0 171n 0

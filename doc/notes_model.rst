@@ -1,0 +1,130 @@
+Real-number model notes
+=======================
+
+Design
+------
+
+``model/tubsteerdac_model.sv`` models the whole IP from D to OUTP and OUTN. It contains the
+front end's RTL (``rtl/dac_frontend.sv``), so its latency is the IP's 1.5 periods, and it
+writes both outputs as real numbers.
+
+On each falling edge of CLK the model latches the front end's code, exactly as the twelve
+analog latches do. Each unit cell k then steers a share x_k of its current to OUTN. After the
+cell's switching delay the share moves to its new value along an exponential, with one time
+constant for turning on (to OUTN) and another for turning off. Every 50 ps the model solves
+both output networks:
+
+.. code-block:: text
+
+   V(OUTN) = VDDA - R * I_N / (1 + R * g * n_N)      I_N = sum of w_k * x_k
+   V(OUTP) = VDDA - R * I_P / (1 + R * g * n_P)      I_P = sum of w_k * (1 - x_k)
+
+where w_k is the cell's weight (its unit current as it reaches the output, so the ladder cells
+carry 1/2 to 1/32 of a unit), g is the output conductance of one unit, and n_N and n_P count
+the seven direct units on each side. R is the network's design value of 400 ohm. The weights
+carry the corner's resistor spread, so the product R * w_k is what the static codes measure.
+The ladder cells' own conductance reaches the output at half a unit or less and is left out.
+
+Parameters
+----------
+
+The parameters come from a transistor run of ``dac_core`` with the extracted array, at the
+same corner and mismatch sample as the figure that uses them. The command benches write that
+deck themselves from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and order it as the static
+benches are ordered (cells, core, bench conditions, data, core instance), so that mismatch is
+drawn alike. The characterisation sequence holds code 0, then each bit alone between holds of
+code 0, then code 255, each for two periods (36 periods in all).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Parameter
+     - Taken from
+   * - ``weight0`` to ``weight11``
+     - The static drop of each bit alone on OUTN (against code 0) and on OUTP (against code
+       255), corrected for the conductance and averaged over both sides. The average is exact
+       for the differential output to first order, because a difference between the two
+       ladders only adds a term that is linear in the code.
+   * - ``conductance``
+     - The sum of the single-bit drops against the drop at full scale, on each side, which
+       differ only through the direct units' loading.
+   * - ``delay_on``, ``tau_on``, ``delay_off``, ``tau_off``
+     - The differential step of each bit turning on and off, normalised to its two static
+       levels. The area above the normalised step is the delay plus the time constant, and
+       its half-way point is the delay plus ln 2 time constants.
+   * - ``vdda``
+     - The output level with no current on that side.
+
+Only bits can be set through D, so the cells of one bit share its weight and timing equally.
+This is exact for every code, because the cells of a bit always switch together.
+
+Benches
+-------
+
+``model_sfdr`` runs a 1024-sample full-scale sine of 103 cycles (10.06 MHz at 100 MS/s)
+through the model in Icarus and averages the differential output over each period, which keeps
+the area of every transition in the record. ``scripts/sfdr.tcl`` then takes the spectrum with
+tcllib's ``math::fourier`` and prints ``sfdr_db``. ``model_inl`` simulates the 256-code
+transistor ramp and the characterisation in one run of one sample, runs the same ramp through
+the model, sampled 9.5 ns after each update as the linearity bench samples, and prints the
+largest difference between the two end-point INLs (``difference_lsb``).
+
+The logic testbench (``model/logic_bench.sv``) drives 600 random codes and both ends through
+the model with its nominal parameters. It checks the front end's register 100 ps after every
+rising edge and after every assertion of RST_N, and the output 9.5 ns after every falling edge
+against the code that the latches took, within 0.5 LSB. RST_N is asserted at power-up,
+released between two edges and asserted again 1 ns after a rising edge with D at 255. Any
+unknown register bit or output counts as a failure.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Run
+     - Figure
+     - Notes
+   * - ``signoff sim signoff/tubsteerdac.toml model_sfdr --corner tt --samples 0``
+     - 65.5 dB
+     - No mismatch. The largest spur is the quantization of the tone's codes (65.8 dB for
+       ideal codes). Bit 1 turns on after 415 ps with 450 ps and off after 414 ps with 455 ps.
+   * - ``signoff sim signoff/tubsteerdac.toml model_sfdr --corner ss_hot --samples 0``
+     - 65.2 dB
+     - Bit 1 turns on after 620 ps with 591 ps and off after 620 ps with 597 ps.
+   * - ``signoff sim ... model_inl --corner tt --samples 0``
+     - 0.014 LSB
+     - Transistor INL 0.015 LSB, model INL 0.009 LSB. The run took 9.5 minutes.
+   * - model_sfdr at tt under the ladder fault (``tests/faults/ladder_series_arm_doubled.patch``
+       applied to a copy)
+     - 39.6 dB
+     - The fault's target row is sfdr_typ_db (at least 50 dB).
+
+Failures
+--------
+
+Unaligned clock in the model's testbench
+   The first tone through the nominal model gave 19.5 dB. The testbench's clock rose at odd
+   multiples of 5 ns, so the data changed 4 ns before a rising edge instead of 1 ns after it,
+   and one cell's bit was mapped to the wrong data bit. The clock now rises on multiples of
+   10 ns as in the transistor benches, every cell's bit was checked against ``dac_core``, and
+   the nominal model gives 65.3 dB.
+
+Register unknown after power-up
+   The first logic run counted one unknown output at 14.5 ns. RST_N started low with no edge,
+   so the front end's flops, which reset on the falling edge of RST_N, stayed unknown until
+   the first rising edge of CLK. The testbench now drives RST_N from unknown to low at time 0,
+   as a supply ramp would, and the register is 128 from then on.
+
+A ladder fault that moved the model too little
+   The first circuit fault for the model doubled the series arm between L5 and L6. The model
+   caught the changed weights but gave 52.7 dB, above the 50 dB row. The fault now doubles
+   the arm between the output and L4, which moves bits 4 to 8 and gives 39.6 dB.
+
+Characterisation time
+   The first characterisation held each code three periods with a 0.1 ns print step and took
+   2.5 minutes at tt. Two-period holds and a 0.5 ns print step (ngspice still refines each
+   edge) moved the weight ratios by less than 1e-4 LSB and the fitted delays by less than 10 ps,
+   and cut the run to about 70 seconds.
