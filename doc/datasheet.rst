@@ -103,17 +103,383 @@ Timing
      - 0.26 ns after the CLK pin rises, or later
      - minimum output delay of the flow, the latches' open window plus 0.1 ns
 
+Operating conditions
+--------------------
+
+Every figure is judged at four corners. VDDD equals VDDA at each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 18 32
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - res_high_po and MIM
+     - Role
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+     - typical figures, power, mismatch runs
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+     - headroom of the cells and the OTA
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 125 C
+     - high
+     - slowest output pole, settling
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+     - smallest load, fastest edges and front end
+
+The bench around the IP is the same at every corner. Each supply comes through 1 ohm. CLK is
+a 100 MHz square wave with 100 ps edges through 200 ohm, and each data input and RST_N has
+150 ps edges through 500 ohm, changing 1 ns after a rising edge. IREF is 25 uA with 1 Mohm and
+1 pF to VSS, which takes about 0.7 uA, so full scale is about 2.8 % low. Each output carries a
+1 pF cap_mim_m3_1 to VSS.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Part
+     - Area
+     - Source
+   * - Unit cell array (``dac_array``)
+     - 9430 um2
+     - drawn, 440.9 um by 21.4 um with its dummies
+   * - Front end (``dac_frontend``)
+     - 2500 um2
+     - placed and routed, 50 um by 50 um die with 33 cells of 480.5 um2
+   * - Ladders, latches, drivers, clock buffer, bias and OTA
+     - about 11300 um2
+     - estimate, not drawn: device area times 3.5 (``tclsh scripts/area_estimate.tcl``)
+   * - Total
+     - about 23000 um2
+     - before the blocks are placed together
+
+The factor of 3.5 is the ratio of the drawn array to the devices of its twelve cells. The OTA's
+2 pF compensation capacitor and the 1 pF capacitor on VCAS take about 1500 um2 of the
+estimate.
+
 Results
 -------
 
-RESULTS_TABLE
+Every figure below was made by ``bash .ci/run`` on a clean clone of commit 452e2ba, which runs
+``signoff run`` on ``signoff/tubsteerdac.toml`` and ``signoff/dac_array.toml``, and gives the
+worst value over the four corners and the samples. The source column says what was simulated:
+
+* extracted array: ngspice with the Magic extraction of the drawn array and every other analog
+  block as its schematic with estimated wire loads;
+* IP: the bench drives the whole IP, with the front end's routed netlist, its kit cells from
+  ``signoff extract`` and a kit capacitor for each net's wire load;
+* model: the real-number model in Icarus, with parameters from the extracted array at the same
+  corner and sample;
+* RTL, routed front end: Icarus on the RTL, and OpenSTA and the flow's checks on the routed
+  database.
+
+Rows marked own are this project's additions to the specification's rows, and rows marked
+stretch gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 11 17 12 16 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Range
+     - Source
+     - Bench
+   * - superposition_lsb
+     - at most 0.25 LSB
+     - 0.056 LSB
+     - ss_hot
+     - from 0.029
+     - extracted array
+     - superposition
+   * - array_superposition_lsb
+     - at most 0.25 LSB
+     - 0.056 LSB
+     - ss_hot
+     - from 0.029
+     - extracted array
+     - array_superposition, in ``signoff/dac_array.toml``
+   * - dnl_lsb
+     - at most 0.6 LSB
+     - 0.44 LSB
+     - tt, sample 9
+     - from 0.10
+     - extracted array
+     - linearity
+   * - inl_lsb
+     - at most 1 LSB
+     - 0.28 LSB
+     - tt, sample 9
+     - from 0.087
+     - extracted array
+     - linearity
+   * - settling_fullscale_ns
+     - at most 5 ns
+     - 4.33 ns
+     - ss_hot
+     - from 2.40
+     - extracted array, IP
+     - settling
+   * - settling_carry_ns
+     - at most 5 ns
+     - 0.71 ns
+     - ss_cold
+     - from 0.33
+     - extracted array, IP
+     - settling
+   * - servo_phase_margin_deg
+     - at least 55 deg
+     - 64.2 deg
+     - ff_cold
+     - up to 74.1
+     - extracted array
+     - servo_loop
+   * - startup_us
+     - at most 5 us
+     - 0.110 us
+     - ss_hot
+     - from 0.052
+     - extracted array
+     - startup
+   * - power_mw
+     - at most 10 mW
+     - 3.51 mW
+     - tt
+     - 
+     - extracted array, IP
+     - power
+   * - sfdr_db
+     - at least 50 dB
+     - 62.8 dB
+     - ff_cold, sample 9
+     - up to 65.7 (40 runs)
+     - model
+     - model_sfdr
+   * - model_inl_agreement_lsb
+     - at most 0.2 LSB
+     - 0.015 LSB
+     - tt, sample 1
+     - from 0.012
+     - model against extracted array
+     - model_inl
+   * - function_typ_lsb
+     - at most 1 LSB
+     - 0.015 LSB
+     - tt
+     - 
+     - extracted array, IP
+     - convert
+   * - function_swing_vppd
+     - 0.60 to 1.00 V
+     - 0.651 V
+     - ff_cold
+     - up to 0.915
+     - extracted array, IP
+     - fullscale
+   * - logic_failures
+     - 0
+     - 0
+     - Icarus
+     - 
+     - RTL and model
+     - logic
+   * - flow_setup_slack_ns
+     - at least 0 ns
+     - 0.869 ns
+     - slow Liberty
+     - 
+     - routed front end
+     - flow
+   * - flow_hold_slack_ns
+     - at least 0 ns
+     - 0.099 ns
+     - fast Liberty
+     - 
+     - routed front end
+     - flow
+   * - flow_violations
+     - 0
+     - 0
+     - 
+     - 
+     - routed front end
+     - flow
+   * - glitch_pvs (stretch)
+     - at most 10 pV·s
+     - 0.53 pV·s
+     - ss_cold
+     - from 0.21
+     - extracted array, IP
+     - settling
+   * - sfdr_stretch_db (stretch)
+     - at least 60 dB
+     - 62.8 dB
+     - ff_cold, sample 9
+     - up to 65.7
+     - model
+     - model_sfdr
+   * - supply_offset_v (own)
+     - -0.02 to 0.02 V
+     - 0.0018 V
+     - tt
+     - from 0.0017
+     - extracted array
+     - servo_loop
+   * - settling_vddd_high_ns (own)
+     - at most 5 ns
+     - 4.25 ns
+     - ss_hot, VDDD 1.77 V
+     - 
+     - extracted array, IP
+     - settling
+   * - switch_margin_vddd_high_v (own)
+     - at least 0 V
+     - 0.081 V
+     - ss_hot, VDDD 1.77 V
+     - 
+     - extracted array, IP
+     - settling
+   * - superposition_vddd_high_lsb (own)
+     - at most 0.25 LSB
+     - 0.052 LSB
+     - ss_hot, VDDD 1.77 V
+     - 
+     - extracted array
+     - superposition
+   * - switch_margin_ff_hot_v (own)
+     - at least 0 V
+     - 0.144 V
+     - ff, 125 C, VDDA 1.62 V, VDDD 1.67 V, passives low
+     - 
+     - extracted array, IP
+     - settling
+   * - toggle_error_lsb (own)
+     - at most 0.5 LSB
+     - 0.0076 LSB
+     - ss_hot
+     - from 0.0046
+     - extracted array, IP
+     - fullscale
+   * - reset_error_lsb (own)
+     - at most 0.5 LSB
+     - 0.00006 LSB
+     - ss_cold
+     - 
+     - extracted array, IP
+     - fullscale
+   * - clock_window_end_ns (own)
+     - at most 0.16 ns
+     - 0.153 ns
+     - ff_cold
+     - 
+     - extracted array
+     - clock_window
+   * - sfdr_typ_db (own)
+     - at least 50 dB
+     - 65.5 dB
+     - tt, no mismatch
+     - 
+     - model
+     - model_sfdr
+
+Every planted fault was caught in the same run. The servo's Miller capacitor on VSS took the
+phase margin to 5.1 to 12.6 deg, the ladder's series arm drawn two units long took the model's
+SFDR at tt to 39.6 dB, the front end parked at code 127 gave 11 failures in the logic
+testbench, and an open source finger in the array failed LVS.
+
+Power
+~~~~~
+
+At tt with a full-scale 10.06 MHz sine at 100 MS/s the IP takes 3.51 mW: 3.24 mW from VDDA
+(array, replica, bias and OTA) and 0.26 mW from VDDD (front end, clock buffer, latches and
+drivers), averaged over 1 us of the power bench. Power was run at tt only.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The convert bench runs a 128-sample full-scale sine of 13 cycles through the transistors of
+the IP at tt, and its SFDR is 57.4 dB. The model, with its parameters from the same corner,
+gives 57.4 dB on the same 128 samples, sampled at the same instant. Both equal the SFDR of the
+quantized codes alone (57.4 dB), so at this length neither shows the circuit. On the 1024-sample
+tone of the sfdr_db row the model gives 65.5 dB at tt without mismatch, where the quantized
+codes alone give 65.8 dB, and 62.8 to 65.7 dB over the 40 corner and sample runs. The model's
+INL agrees with the transistor ramp within 0.015 LSB on the three agreement samples. The
+fitted timing is nearly symmetric (bit 1 at tt turns on after 415 ps with a 450 ps time
+constant and off after 414 ps with 455 ps), so the model's spurs come from the static weights.
+
+The other figures printed by the benches in the same run: the settling bench's clock path from
+the CLK pin to the switch gates took 0.30 ns (ff_cold) to 0.67 ns (ss_cold), the gates crossed
+at 91 % to 96 % of VDDD, and the tail under a switch pair fell by at most 0.09 V during a step.
 
 Plots
 -----
 
-PLOTS
+The plots are drawn by ``make datasheet`` from the folder of the last ``make check``
+(``build/signoff/tubsteerdac``), and the layout by ``make layout``. The ones shown here come
+from the CI run named under Results.
+
+.. figure:: datasheet_linearity.png
+
+   DNL and INL against code of the linearity sample with the largest DNL (extracted array,
+   tt, end-point fit).
+
+.. figure:: datasheet_steps.png
+
+   Full-scale step and major carry at ss_hot against each step's static final value, from the
+   falling edge of CLK (extracted array, front end from its routed netlist).
+
+.. figure:: datasheet_spectrum.png
+
+   The model's spectrum at the corner and mismatch sample with the lowest SFDR.
+
+.. figure:: layout_array.png
+
+   Layout of the unit cell array, 440.9 um by 21.4 um.
 
 What was run and what was not
 -----------------------------
 
-RUN_AND_NOT_RUN
+Every row of the results table was run by ``bash .ci/run`` in a clean clone, as the results
+table says. Beyond CI, the following were run once and are recorded in the design notes:
+
+* the linearity bench at ss_cold and ss_hot and the fullscale bench at tt over the same 10
+  fixed seeds, on the core before the front end was added (``make mismatch``);
+* fourteen corner crossings outside the four corners, on the superposition, settling,
+  servo_loop and fullscale benches, and start-up at four of them (``make crossings``), also on
+  the core before the front end was added;
+* the model's parameters and SFDR at tt and ss_hot without mismatch and at ss_cold over 10
+  samples, and the model's agreement at tt over 3 samples, before the CI run.
+
+The following were not run:
+
+* linearity, power and convert at the corner crossings, and the crossings with the front end;
+* mismatch on any bench but linearity, model_sfdr and model_inl in CI, and the runs above;
+* VDDD below VDDA;
+* noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so
+  the noise of this clocked circuit could only be estimated from ``.noise`` at a static code,
+  and that has not been done;
+* the layout of every block but the array. Its area above is an estimate, and every other
+  block is simulated as its schematic with estimated wire loads;
+* a gate-level simulation of the front end in Icarus. The routed netlist is simulated at
+  transistor level in the IP benches, and the RTL in the logic testbench.

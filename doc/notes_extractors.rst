@@ -35,7 +35,24 @@ convert           ``error_lsb``           largest distance from the end-point li
 convert           ``ramp_error_lsb``      the same over the ramp alone
 convert           ``sine_error_lsb``      the same over the sine alone
 convert           ``sfdr_db``             SFDR of the 128 sine samples
+sfdr              ``sfdr_db``             SFDR of a coherent tone record, DC left out
+sfdr              ``spur_bin``            bin of the largest spur, after folding
+sfdr              ``spur_harmonic``       lowest harmonic (2 to 15) that folds into
+                                          that bin, 0 for none
 ================= ======================= =============================================
+
+The SFDR extractor reads a record of one value per clock period, which the
+model's testbench writes, rather than a raw file::
+
+    tclsh scripts/sfdr.tcl RECORD
+
+The record has two header lines, ``samples N`` (a power of two) and
+``cycles K``, then exactly N lines ``index value`` in order. The spectrum comes
+from tcllib's ``math::fourier::dft``, which takes its FFT path for a power of
+two. The tone must be the largest bin other than DC, and any other header,
+index, value or line count fails the run. Sourced from another script,
+``sfdr::measure SAMPLES CYCLES`` returns the same figures as a dict. Its
+progress lines go to stderr.
 
 Lines that begin with the extractor's name and a colon report progress and can
 be ignored by a parser. Errors go to stderr, and an extractor that meets one

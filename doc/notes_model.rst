@@ -97,6 +97,15 @@ Results
    * - ``signoff sim ... model_inl --corner tt --samples 0``
      - 0.014 LSB
      - Transistor INL 0.015 LSB, model INL 0.009 LSB. The run took 9.5 minutes.
+   * - ``signoff sim signoff/tubsteerdac.toml model_inl --corner tt`` (3 samples)
+     - 0.012 to 0.015 LSB
+     - The transistor INL of samples 1 to 3 (0.118, 0.164 and 0.096 LSB) equals the linearity
+       bench's INL of the same samples in the previous release's CI run to four digits, so the
+       command bench draws mismatch in the same order. Each run took 12 minutes.
+   * - ``signoff sim signoff/tubsteerdac.toml model_sfdr --corner ss_cold`` (10 samples)
+     - 63.3 to 65.4 dB
+     - The worst sample is 9. The model's run on the convert bench's 128-sample sine gave
+       56.4 to 57.9 dB.
    * - model_sfdr at tt under the ladder fault (``tests/faults/ladder_series_arm_doubled.patch``
        applied to a copy)
      - 39.6 dB

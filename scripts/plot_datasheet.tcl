@@ -68,7 +68,7 @@ proc plot_linearity {top output} {
         incr code
     }
     puts "EOD"
-    puts "set terminal pngcairo size 800,560 font ',10'"
+    puts "set terminal pngcairo noenhanced size 800,560 font ',10'"
     puts "set output '$output'"
     puts "set multiplot layout 2,1 title 'DNL and INL, extracted array, $name (end-point fit)'"
     puts "set grid"
@@ -77,6 +77,7 @@ proc plot_linearity {top output} {
     puts "set ylabel 'DNL (LSB)'"
     puts "plot \$dnl using 1:2 with impulses notitle, 0.6 with lines dashtype 2 title 'limit', -0.6 with lines dashtype 2 notitle"
     puts "set xlabel 'code'"
+    puts "set yrange \[-1.2:1.2\]"
     puts "set ylabel 'INL (LSB)'"
     puts "plot \$inl using 1:2 with linespoints pointtype 7 pointsize 0.3 notitle, 1 with lines dashtype 2 title 'limit', -1 with lines dashtype 2 notitle"
     puts "unset multiplot"
@@ -113,7 +114,7 @@ proc plot_steps {top output corner} {
         puts "EOD"
         lappend blocks [list $kind "$label, $start_code to $end_code"]
     }
-    puts "set terminal pngcairo size 800,560 font ',10'"
+    puts "set terminal pngcairo noenhanced size 800,560 font ',10'"
     puts "set output '$output'"
     puts "set multiplot layout 2,1 title 'Settling at $corner, extracted array (time from the falling clock edge)'"
     puts "set grid"
@@ -156,7 +157,7 @@ proc plot_spectrum {top output} {
         puts [format "%.4f %.3f" [expr {100.0 * $bin / $count}] [expr {10 * log10($power / $tone_power)}]]
     }
     puts "EOD"
-    puts "set terminal pngcairo size 800,400 font ',10'"
+    puts "set terminal pngcairo noenhanced size 800,400 font ',10'"
     puts "set output '$output'"
     puts "set title 'Model spectrum, [file tail $folder], SFDR [format %.1f $sfdr] dB ($count samples at 100 MS/s)'"
     puts "set grid"
