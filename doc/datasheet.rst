@@ -93,9 +93,10 @@ Timing
    * - Latency, D to output update
      - 1.5 periods
      - from the rising edge that registers D to the falling edge after the next
-   * - D valid window
-     - 0.9 ns after the rising edge to the next rising edge
-     - input delay that the front end's flow was timed with, 5 % derate
+   * - D change
+     - 0.9 ns to 1.2 ns after a rising edge
+     - the input delay that the front end's flow was timed with (5 % derate), D then held
+       until the next rising edge
    * - Output settling to 0.5 LSB
      - see the results table
      - from the falling edge of CLK, full-scale step and major carry
