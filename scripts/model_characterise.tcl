@@ -2,61 +2,12 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
+source [file join $here stimulus.tcl]
 
 namespace eval model {
     variable hold 2
     variable network 400.0
     variable direct 7
-    # data bit of each unit cell, bit 1 (D7) first
-    variable bit_of_cell {7 7 7 7 6 6 5 4 3 2 1 0}
-    # bench timing in ns, as the stimulus of the static benches
-    variable period 10
-    variable first_edge 50
-    variable reset_code 128
-}
-
-# Return the PWL points of one data bit, starting at the reset code
-proc model::bit_points {codes bit} {
-    variable period
-    variable first_edge
-    variable reset_code
-    set level [expr {($reset_code >> $bit) & 1}]
-    set points [list 0 [expr {$level ? "{vddd}" : 0}]]
-    set index 0
-    foreach code $codes {
-        set next [expr {($code >> $bit) & 1}]
-        if {$next != $level} {
-            set start [expr {$first_edge + $index * $period + 1.0}]
-            lappend points ${start}n [expr {$level ? "{vddd}" : 0}]
-            lappend points [expr {$start + 0.15}]n [expr {$next ? "{vddd}" : 0}]
-            set level $next
-        }
-        incr index
-    }
-    return $points
-}
-
-# Return the data sources and the latches' start state
-proc model::stimulus {codes} {
-    variable period
-    variable first_edge
-    variable reset_code
-    variable bit_of_cell
-    set lines [list ".param tclk=${period}n tedge=${first_edge}n codes=[llength $codes]\
-        latency=0.5 reassert=1"]
-    for {set bit 7} {$bit >= 0} {incr bit -1} {
-        lappend lines "vdata$bit data$bit 0 pwl([join [bit_points $codes $bit] { }])"
-    }
-    set cell 0
-    foreach bit $bit_of_cell {
-        set high [expr {($reset_code >> $bit) & 1}]
-        set level [expr {$high ? "{vddd}" : "0"}]
-        set other [expr {$high ? "0" : "{vddd}"}]
-        lappend lines ".ic v(xdut.xlatch$cell.m)=$level v(xdut.xlatch$cell.mb)=$other\
-            v(xdut.q$cell)=$level v(xdut.qb$cell)=$other"
-        incr cell
-    }
-    return [join $lines \n]
 }
 
 # Return the characterisation codes: each bit alone between holds of code 0, then code 255
@@ -72,12 +23,11 @@ proc model::sequence {} {
 
 # Return the number of unit cells of one bit, and how many of them reach OUTP or OUTN directly
 proc model::cells_of_bit {bit} {
-    variable bit_of_cell
     variable direct
     set count 0
     set direct_count 0
     set cell 0
-    foreach cell_bit $bit_of_cell {
+    foreach cell_bit [latch_bits] {
         if {$cell_bit == $bit} {
             incr count
             if {$cell < $direct} {
@@ -116,7 +66,7 @@ proc model::write_deck {path root codes title} {
     puts $out ".include $env(SIGNOFF_NETLIST)"
     puts $out [join $core \n]
     puts $out ".include [file join $root benches bench.spice]"
-    puts $out [stimulus $codes]
+    puts $out [stimulus_text model $codes]
     puts $out ".options reltol=1e-4"
     puts $out ""
     puts $out "xdut vdda vddd 0 clk d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn vg vg dac_core"
@@ -208,7 +158,6 @@ proc model::parameters {record schedule offset} {
     variable hold
     variable network
     variable direct
-    variable bit_of_cell
 
     set time [dict get $record time]
     set outp [dict get $record v(outp)]
@@ -293,7 +242,7 @@ proc model::parameters {record schedule offset} {
 
     # Give every cell its bit's share
     set cell 0
-    foreach bit $bit_of_cell {
+    foreach bit [latch_bits] {
         dict set result weight$cell [dict get $bit_weight $bit]
         lassign [dict get $timing $bit on] delay_on tau_on
         lassign [dict get $timing $bit off] delay_off tau_off

@@ -61,10 +61,10 @@ proc latch_states {code core} {
     return [join $lines \n]
 }
 
-# Write one stimulus file
+# Return the text of one stimulus: parameters, data sources and the latches' start state
 # Each file defines the latency and the second assertion of RST_N, and bench.spice defines
 # neither, because a later .param of the same name overrides the earlier one everywhere.
-proc write_stimulus {path name codes {parameters {}}} {
+proc stimulus_text {name codes {parameters {}}} {
     global period first_edge reset_code never ip_benches
     if {$name in $ip_benches} {
         set latency 1.5
@@ -77,16 +77,13 @@ proc write_stimulus {path name codes {parameters {}}} {
         dict set parameters reassert $never
     }
 
-    set out [open $path w]
-    puts $out "* Data for the $name bench, written by scripts/stimulus.tcl (do not edit)"
-    puts $out ""
+    set lines {}
     set line ".param tclk=[seconds $period] tedge=[seconds $first_edge] codes=[llength $codes]\
         latency=$latency"
     foreach {key value} $parameters {
         append line " $key=$value"
     }
-    puts $out $line
-    puts $out ""
+    lappend lines $line ""
     for {set bit 7} {$bit >= 0} {incr bit -1} {
         set points [bit_points $codes $bit]
         set line "vdata$bit data$bit 0 pwl("
@@ -100,38 +97,47 @@ proc write_stimulus {path name codes {parameters {}}} {
             append line "$time $value"
             incr count
         }
-        puts $out "$line)"
+        lappend lines "$line)"
     }
     if {$name ne "startup"} {
-        puts $out ""
-        puts $out "* latches at the reset code"
-        puts $out [latch_states $reset_code $core]
+        lappend lines "" "* latches at the reset code" [latch_states $reset_code $core]
     }
+    return [join $lines \n]
+}
+
+# Write one stimulus file
+proc write_stimulus {path name codes {parameters {}}} {
+    set out [open $path w]
+    puts $out "* Data for the $name bench, written by scripts/stimulus.tcl (do not edit)"
+    puts $out ""
+    puts $out [stimulus_text $name $codes $parameters]
     close $out
 }
 
-# Write every bench's stimulus
-set folder [lindex $argv 0]
-if {$folder eq ""} {
-    puts stderr "usage: stimulus.tcl FOLDER"
-    exit 1
-}
-file mkdir $folder
-foreach name {superposition linearity settling convert power fullscale} {
-    set codes [sequence::$name]
-    set parameters {}
-    if {$name eq "settling"} {
-        set parameters [list hold $sequence::settling_hold]
+# Write every bench's stimulus when run as a script
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set folder [lindex $argv 0]
+    if {$folder eq ""} {
+        puts stderr "usage: stimulus.tcl FOLDER"
+        exit 1
     }
-    if {$name eq "fullscale"} {
-        set reassert [expr {$first_edge + [sequence::fullscale_reset] * $period + $data_offset}]
-        set parameters [list hold $sequence::hold toggles $sequence::toggles \
-            reassert [seconds $reassert]]
+    file mkdir $folder
+    foreach name {superposition linearity settling convert power fullscale} {
+        set codes [sequence::$name]
+        set parameters {}
+        if {$name eq "settling"} {
+            set parameters [list hold $sequence::settling_hold]
+        }
+        if {$name eq "fullscale"} {
+            set reassert [expr {$first_edge + [sequence::fullscale_reset] * $period + $data_offset}]
+            set parameters [list hold $sequence::hold toggles $sequence::toggles \
+                reassert [seconds $reassert]]
+        }
+        write_stimulus [file join $folder $name.spice] $name $codes $parameters
+        puts "stimulus: $name, [llength $codes] codes"
     }
-    write_stimulus [file join $folder $name.spice] $name $codes $parameters
-    puts "stimulus: $name, [llength $codes] codes"
-}
-foreach name {servo_loop startup} {
-    write_stimulus [file join $folder $name.spice] $name [list $reset_code]
-    puts "stimulus: $name, static code $reset_code"
+    foreach name {servo_loop startup} {
+        write_stimulus [file join $folder $name.spice] $name [list $reset_code]
+        puts "stimulus: $name, static code $reset_code"
+    }
 }
