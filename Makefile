@@ -1,35 +1,38 @@
 # tubsteerdac build and checks
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 GNUPLOT ?= gnuplot
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(addprefix benches/stimulus/,superposition.spice linearity.spice settling.spice \
-	convert.spice power.spice fullscale.spice servo_loop.spice startup.spice)
-CONVERT_RUN := build/convert_tt
+	convert.spice power.spice fullscale.spice sine_short.spice servo_loop.spice startup.spice)
+ARRAY := build/layout/dac_array.gds build/extracted/dac_array.merged.spice
+SINE_RUN := build/signoff/sine_short
+CONFIG_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all stimulus convert check test signoff crossings mismatch clean
+.PHONY: all stimulus sine check test signoff inputs crossings mismatch clean $(CONFIG_RUNS)
 
-all: stimulus doc/convert.png
+all: stimulus doc/sine.png
 
 stimulus: $(STIMULUS)
 
 $(STIMULUS) &: scripts/stimulus.tcl scripts/sequences.tcl
 	$(TCLSH) scripts/stimulus.tcl benches/stimulus
 
-# run the main job, the convert bench at tt
-convert: $(CONVERT_RUN)/sim.log
+# run the main job, a short full-scale sine at tt on the core
+sine: $(SINE_RUN)/sim.log
 
-$(CONVERT_RUN)/sim.log: stimulus benches/convert.sp benches/bench.spice spice/*.spice scripts/convert.tcl \
-		build/frontend/dac_frontend.spice
-	mkdir -p $(CONVERT_RUN)
-	$(SIGNOFF) sim signoff/tubsteerdac.toml convert --corner tt > $@.part
+$(SINE_RUN)/sim.log: $(STIMULUS) benches/sine_short.sp benches/bench.spice spice/*.spice $(ARRAY)
+	mkdir -p $(SINE_RUN)
+	$(SIGNOFF) sim signoff/tubsteerdac.toml sine_short --corner tt --out $(SINE_RUN) > $@.part
 	mv $@.part $@
 	cat $@
 
-doc/convert.png: $(CONVERT_RUN)/sim.log scripts/plot_convert.tcl
-	$(TCLSH) scripts/plot_convert.tcl build/signoff/tubsteerdac.sim.convert/spec $@ | $(GNUPLOT)
+doc/sine.png: $(SINE_RUN)/sim.log scripts/plot_sine.tcl
+	$(TCLSH) scripts/plot_sine.tcl $(SINE_RUN)/spec $@ | $(GNUPLOT)
 
 # draw the unit cell array and its picture
 .PHONY: layout
@@ -44,21 +47,31 @@ build/layout/dac_array.gds: layout/dac_array.tcl
 doc/layout_array.png: build/layout/dac_array.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/dac_array.gds $@
 
+# extract the array and merge its parallel fingers, which the benches simulate
+build/extracted/dac_array.merged.spice: build/layout/dac_array.gds signoff/dac_array.toml scripts/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/dac_array.toml dac_array
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/dac_array.spice $@
+
 test:
 	$(TCLSH) tests/all.tcl
 
-signoff: stimulus build/layout/dac_array.gds frontend
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+# build what every configuration reads, the front end's flow beside the rest
+inputs:
+	$(MAKE) -j 3 stimulus $(ARRAY) frontend
+
+# run every configuration at once, each line marked with its configuration
+signoff: inputs
+	$(MAKE) -j $(words $(CONFIG_RUNS)) --output-sync=line $(CONFIG_RUNS)
+
+$(CONFIG_RUNS): signoff-%:
+	$(SIGNOFF) run signoff/$*.toml 2>&1 | sed -u 's/^/[$*] /'
 
 # run the corner crossings outside the locked corners, which CI leaves out
-crossings: stimulus build/layout/dac_array.gds frontend
+crossings: inputs
 	$(SIGNOFF) run crossings/tubsteerdac_crossings.toml $(CROSSINGS_FLAGS)
 
 # run the mismatch samples beyond CI
-mismatch: stimulus build/layout/dac_array.gds frontend
+mismatch: inputs
 	$(SIGNOFF) run crossings/tubsteerdac_mismatch.toml $(MISMATCH_FLAGS)
 
 check: test signoff

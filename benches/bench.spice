@@ -12,6 +12,7 @@
 .csparam period={tclk}
 .csparam delay={delay}
 .csparam digital_supply={vddd}
+.csparam analog_supply={vdd}
 .csparam stop={first+codes*tclk}
 
 * supplies through 1 ohm
@@ -29,7 +30,9 @@ vreset resetsource 0 pwl(0 0 {tclk+1n} 0 {tclk+1.15n} {vddd} {reassert} {vddd} {
 rreset resetsource rst_n 500
 
 * reference current with 1 Mohm and 1 pF of source impedance
-ireference 0 iref pwl(0 {25u*referencestart} {ramp} 25u)
+* The source gives 25.7 uA, so that 25 uA reaches the pin at about 0.7 V and the rest
+* flows in the 1 Mohm (24.95 to 25.07 uA over pin voltages of 0.63 to 0.75 V).
+ireference 0 iref pwl(0 {25.7u*referencestart} {ramp} 25.7u)
 rreference iref 0 1meg
 creference iref 0 1p
 

@@ -3,7 +3,6 @@
 .include ../spice/tubsteerdac.spice
 .include bench.spice
 .include stimulus/convert.spice
-.options reltol=1e-4
 
 xdut vdda vddd 0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn tubsteerdac
 

@@ -3,7 +3,6 @@
 .include ../spice/dac_core.spice
 .include bench.spice
 .include stimulus/linearity.spice
-.options reltol=1e-4
 
 xdut vdda vddd 0 clk d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn vg vg dac_core
 

@@ -37,6 +37,10 @@ end
 let supply_offset = v(vddd) - v(vdda)
 echo "supply_offset_v = $&supply_offset"
 
+* report the reference current that reaches the IREF pin, the source less its 1 Mohm
+let reference_pin = 1e6 * (@ireference[current] - @rreference[i])
+echo "iref_pin_ua = $&reference_pin"
+
 * report the saturation margins of the OTA's input pair and mirror
 let pair_plus = abs(@m.xdut.xota.xminp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xota.xminp.msky130_fd_pr__nfet_01v8[vdsat])
 let pair_minus = abs(@m.xdut.xota.xminm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xota.xminm.msky130_fd_pr__nfet_01v8[vdsat])

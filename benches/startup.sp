@@ -15,39 +15,67 @@ save v(vdda) v(outp) v(outn)
 tran 1n 1u
 let drop = 2 * v(vdda) - v(outp) - v(outn)
 let settled_at = 1u - period + delay
+let reference_drop = 1e30
 meas tran reference_drop find drop at=$&settled_at
+if reference_drop >= 1e30
+  echo "startup: the settled reference was not measured"
+  quit 1
+end
 set reference = $&reference_drop
 echo "settled_drop_v = $reference"
 
 * ramp the supplies over 10 us, first with IREF steady, then with IREF ramping alongside
-* The run ends 5.5 us after the ramp, so a current still away from its settled value at the
-* end reports the whole window, which is above the 5 us limit.
+* Each case first runs to 1 us after the ramp. A current still more than 1 % away from its
+* settled value then is run again to 5.5 us after the ramp, so that a slow start gets its own
+* figure, and one that is still away at the end reports the whole window, which is above the
+* 5 us limit.
+set missing = 1e30
 set worst = 0
 foreach steady 1 0
-  alterparam supplystart=0
-  alterparam ramp=10u
-  alterparam referencestart=$steady
-  reset
-  tran 5n 15.5u
-  let drop = 2 * v(vdda) - v(outp) - v(outn)
-  let error = abs(drop / $reference - 1)
-  meas tran final_error find error at=15.5u
-  if final_error < 0.01
-    meas tran entered when error=0.01 cross=last
-    let settle = (entered - 10u) * 1e6
+  let settle = -1
+  let window = 0
+  foreach stop 11e-6 15.5e-6
     if settle < 0
-      let settle = 0
+      alterparam supplystart=0
+      alterparam ramp=10u
+      alterparam referencestart=$steady
+      reset
+      tran 5n $stop
+      let drop = 2 * v(vdda) - v(outp) - v(outn)
+      let error = abs(drop / $reference - 1)
+      let final_error = $missing
+      meas tran final_error find error at=$stop
+      if final_error >= $missing
+        echo "startup: the error at $stop s was not measured"
+        quit 1
+      end
+      let window = ($stop - 10e-6) * 1e6
+      if final_error < 0.01
+        let entered = $missing
+        meas tran entered when error=0.01 cross=last
+        if entered >= $missing
+          echo "startup: the last entry into the 1 % band was not found"
+          quit 1
+        end
+        let settle = (entered - 10e-6) * 1e6
+        if settle < 0
+          let settle = 0
+        end
+      end
     end
-  else
-    let settle = 5.5
+  end
+  if settle < 0
+    let settle = window
   end
   let final_pct = 100 * final_error
   if $steady eq 1
     echo "settle_us_iref_steady = $&settle"
     echo "final_error_pct_iref_steady = $&final_pct"
+    echo "window_us_iref_steady = $&window"
   else
     echo "settle_us_iref_ramped = $&settle"
     echo "final_error_pct_iref_ramped = $&final_pct"
+    echo "window_us_iref_ramped = $&window"
   end
   if settle > $worst
     set worst = $&settle

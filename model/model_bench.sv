@@ -8,15 +8,14 @@ module model_bench;
     localparam real FIRST_EDGE = 50000.0;
     localparam real DATA_OFFSET = 1000.0;
     localparam real LATENCY = 1.5;
-    // points of each period's average, one between two of the model's 50 ps steps
-    localparam int POINTS = 200;
 
     logic clk = 1'b1;
     logic rst_n = 1'b0;
     logic [7:0] d = 8'h80;
-    real outp, outn;
+    real outp, outn, average_p, average_n;
 
-    tubsteerdac_model dut (.clk(clk), .rst_n(rst_n), .d(d), .outp(outp), .outn(outn));
+    tubsteerdac_model dut (.clk(clk), .rst_n(rst_n), .d(d), .outp(outp), .outn(outn),
+        .average_p(average_p), .average_n(average_n));
 
     // rising edges on multiples of the period
     always #(PERIOD / 2.0) clk = ~clk;
@@ -28,7 +27,7 @@ module model_bench;
 
     initial begin
         int file, status, code, record;
-        real first, start, total, count;
+        real first, start;
 
         if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "model_bench: +codes=FILE missing");
         if (!$value$plusargs("record=%s", record_path)) $fatal(1, "model_bench: +record=FILE missing");
@@ -68,17 +67,9 @@ module model_bench;
         foreach (codes[index]) begin
             start = first + index * PERIOD;
             if (mode == "average") begin
-                // average the differential output over the period after the update
-                total = 0.0;
-                count = 0.0;
-                #(start - $realtime);
-                repeat (POINTS) begin
-                    #(PERIOD / POINTS / 2.0);
-                    total += outp - outn;
-                    count += 1.0;
-                    #(PERIOD / POINTS / 2.0);
-                end
-                $fwrite(record, "%0d %.9e\n", index, total / count);
+                // take the model's average over the period after the update, closed at the next update
+                #(start + PERIOD + 1.0 - $realtime);
+                $fwrite(record, "%0d %.9e\n", index, average_p - average_n);
             end else begin
                 #(start + sample_delay - $realtime);
                 $fwrite(record, "%0d %.9e\n", index, outp - outn);

@@ -6,7 +6,9 @@ module tubsteerdac_model (
     input  wire       rst_n,
     input  wire [7:0] d,
     output real       outp,
-    output real       outn
+    output real       outn,
+    output real       average_p,
+    output real       average_n
 );
 
     localparam int CELLS = 12;
@@ -36,6 +38,11 @@ module tubsteerdac_model (
     real share [CELLS];
     real start_share [CELLS], target [CELLS], start_time [CELLS], tau [CELLS];
     real pending_time [CELLS], pending_tau [CELLS], pending_target [CELLS];
+    // integral of each share since the last falling edge, up to the time mark
+    real integral [CELLS], mark [CELLS];
+    real last_update;
+    // shares that the networks are solved for
+    real level [CELLS];
 
     logic [7:0] code;
     logic [7:0] latched;
@@ -59,6 +66,7 @@ module tubsteerdac_model (
         vdda = 1.8;
         step = 50.0;
         if ($value$plusargs("parameters=%s", path)) read_parameters(path);
+        if ($value$plusargs("step_ps=%f", step)) $display("model: outputs solved every %0.f ps", step);
 
         // start at the reset code, as the analog latches' start state in the benches
         latched = 8'h80;
@@ -69,8 +77,13 @@ module tubsteerdac_model (
             start_time[k] = 0.0;
             tau[k] = 1.0;
             pending_time[k] = -1.0;
+            integral[k] = 0.0;
+            mark[k] = 0.0;
         end
+        last_update = 0.0;
         evaluate_outputs();
+        average_p = outp;
+        average_n = outn;
     end
 
     // read "name value" lines, with per-cell names ending in the cell's number
@@ -122,17 +135,32 @@ module tubsteerdac_model (
         return digits.atoi();
     endfunction
 
-    // latch the code on the falling edge and start each changed cell
+    // close the period's averages, then latch the code and start each changed cell
     always @(negedge clk) begin
+        real now;
+        now = $realtime;
+        for (int k = 0; k < CELLS; k++) begin
+            advance(k, now);
+            integral[k] += segment_integral(k, mark[k], now);
+            level[k] = now > last_update ? integral[k] / (now - last_update) : share[k];
+            integral[k] = 0.0;
+            mark[k] = now;
+        end
+        // The networks are solved once, on each share's exact average. Their conductance
+        // term is below 0.5 %, so this differs from the average of the solved output only
+        // in the second order.
+        solve_networks(average_p, average_n);
+        last_update = now;
+
         latched = code;
         for (int k = 0; k < CELLS; k++) begin
             if (real'(latched[bit_of_cell(k)]) != target[k]) begin
                 pending_target[k] = latched[bit_of_cell(k)];
                 if (pending_target[k] > 0.5) begin
-                    pending_time[k] = $realtime + delay_on[k];
+                    pending_time[k] = now + delay_on[k];
                     pending_tau[k] = tau_on[k];
                 end else begin
-                    pending_time[k] = $realtime + delay_off[k];
+                    pending_time[k] = now + delay_off[k];
                     pending_tau[k] = tau_off[k];
                 end
             end
@@ -143,38 +171,60 @@ module tubsteerdac_model (
     always #(step) evaluate_outputs();
 
     task automatic evaluate_outputs();
-        real now, current_p, current_n, on_n;
+        real now;
         now = $realtime;
         for (int k = 0; k < CELLS; k++) begin
-            if (pending_time[k] >= 0.0 && now >= pending_time[k]) begin
-                start_share[k] = trajectory(k, pending_time[k]);
-                start_time[k] = pending_time[k];
-                target[k] = pending_target[k];
-                tau[k] = pending_tau[k];
-                pending_time[k] = -1.0;
-            end
+            advance(k, now);
             share[k] = trajectory(k, now);
+            level[k] = share[k];
         end
+        solve_networks(outp, outn);
+    endtask
 
-        // sum the currents and count the direct units on each side
+    // start a cell's pending move once its delay has passed, keeping the integral of the old one
+    task automatic advance(input int k, input real now);
+        if (pending_time[k] >= 0.0 && now >= pending_time[k]) begin
+            integral[k] += segment_integral(k, mark[k], pending_time[k]);
+            mark[k] = pending_time[k];
+            start_share[k] = trajectory(k, pending_time[k]);
+            start_time[k] = pending_time[k];
+            target[k] = pending_target[k];
+            tau[k] = pending_tau[k];
+            pending_time[k] = -1.0;
+        end
+    endtask
+
+    // solve both networks for the shares on OUTN, each direct unit loading its network
+    task automatic solve_networks(output real p, output real n);
+        real current_p, current_n, on_n;
         current_p = 0.0;
         current_n = 0.0;
         on_n = 0.0;
         for (int k = 0; k < CELLS; k++) begin
-            current_n += weight[k] * share[k];
-            current_p += weight[k] * (1.0 - share[k]);
-            if (k < DIRECT) on_n += share[k];
+            current_n += weight[k] * level[k];
+            current_p += weight[k] * (1.0 - level[k]);
+            if (k < DIRECT) on_n += level[k];
         end
-
-        // each direct unit loads its network with its output conductance
-        outn = vdda - resistance_n * current_n / (1.0 + resistance_n * conductance * on_n);
-        outp = vdda - resistance_p * current_p
+        n = vdda - resistance_n * current_n / (1.0 + resistance_n * conductance * on_n);
+        p = vdda - resistance_p * current_p
             / (1.0 + resistance_p * conductance * (real'(DIRECT) - on_n));
     endtask
 
     function automatic real trajectory(input int k, input real at);
         if (at <= start_time[k]) return start_share[k];
         return target[k] + (start_share[k] - target[k]) * $exp(-(at - start_time[k]) / tau[k]);
+    endfunction
+
+    // integrate the present trajectory of a cell from one time to another
+    // The share holds its start value up to the start of the move, then follows the exponential.
+    function automatic real segment_integral(input int k, input real from, input real to);
+        real moving;
+        if (to <= from) return 0.0;
+        if (to <= start_time[k]) return start_share[k] * (to - from);
+        moving = from > start_time[k] ? from : start_time[k];
+        return start_share[k] * (moving - from) + target[k] * (to - moving)
+            + (start_share[k] - target[k]) * tau[k]
+            * ($exp(-(moving - start_time[k]) / tau[k]) - $exp(-(to - start_time[k]) / tau[k]));
     endfunction
 
 endmodule

@@ -61,6 +61,30 @@ proc flow_report::slack {corner side} {
     return $value
 }
 
+# Return the worst setup and hold times of input ports against the CLK pin at one corner
+# With the ports' input delay at 0, the setup time is the period less the setup slack and the
+# hold time is the hold slack negated. RST_N's release is timed by its recovery and removal
+# checks, which its false path otherwise hides.
+proc flow_report::port_times {ports corner edge} {
+    set period [get_property [get_clocks clk] period]
+    set times {}
+    foreach {side check} {max setup min hold} {
+        set worst {}
+        foreach path [find_timing_paths -$edge [get_ports $ports] -path_delay $side -corner $corner \
+                -group_path_count 100 -endpoint_path_count 1] {
+            set value [get_property $path slack]
+            if {$worst eq "" || $value < $worst} {
+                set worst $value
+            }
+        }
+        if {$worst eq "" || abs($worst) > 1e3} {
+            error "no $check path from $ports at $corner"
+        }
+        lappend times $check [expr {$check eq "setup" ? $period - $worst : -$worst}]
+    }
+    return $times
+}
+
 proc flow_report::run {} {
     variable root
     variable results
@@ -116,6 +140,24 @@ proc flow_report::run {} {
         set hold [expr {min($hold, $corner_hold)}]
     }
 
+    # take the setup and hold times of D and RST_N against the CLK pin
+    set_input_delay 0 -clock clk [get_ports {d[*] rst_n}]
+    unset_path_exceptions -from [get_ports rst_n]
+    set port_figures {}
+    foreach {name ports edge} {d {d[*]} from rst_n rst_n rise_from} {
+        set worst [dict create setup -1e30 hold -1e30]
+        foreach corner [dict keys $libraries] {
+            set times [port_times $ports $corner $edge]
+            progress [format "%s corner: %s setup %.3f ns, hold %.3f ns" $corner $name \
+                [dict get $times setup] [dict get $times hold]]
+            foreach check {setup hold} {
+                dict set worst $check [expr {max([dict get $worst $check], [dict get $times $check])}]
+            }
+        }
+        lappend port_figures ${name}_setup_ns [format %.4f [dict get $worst setup]] \
+            ${name}_hold_ns [format %.4f [dict get $worst hold]]
+    }
+
     # count what the router, the antenna check and KLayout left
     set route_count [route_markers $route_report]
     set antenna_count [check_antennas]
@@ -148,7 +190,8 @@ proc flow_report::run {} {
     list \
         setup_slack_ns [format %.4f $setup] \
         hold_slack_ns [format %.4f $hold] \
-        violations [expr {$route_count + $antenna_count + $klayout_count}]
+        violations [expr {$route_count + $antenna_count + $klayout_count}] \
+        {*}$port_figures
 }
 
 if {[catch {flow_report::run} figures]} {

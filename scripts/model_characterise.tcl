@@ -67,7 +67,6 @@ proc model::write_deck {path root codes title} {
     puts $out [join $core \n]
     puts $out ".include [file join $root benches bench.spice]"
     puts $out [stimulus_text model $codes]
-    puts $out ".options reltol=1e-4"
     puts $out ""
     puts $out "xdut vdda vddd 0 clk d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn vg vg dac_core"
     puts $out ""
@@ -279,8 +278,14 @@ proc model::run_model {root folder parameters codes record mode {cycles 0}} {
         [file join $root rtl dac_frontend.sv] \
         [file join $root model tubsteerdac_model.sv] \
         [file join $root model model_bench.sv] 2>@1
+
+    # Solve the continuous outputs once a period where only the closed-form averages are read
+    set options {}
+    if {$mode eq "average"} {
+        lappend options +step_ps=10000
+    }
     exec vvp -n $binary +parameters=$parameters +codes=$codes_path +record=$record \
-        +mode=$mode +cycles=$cycles > [file join $folder model_bench.log] 2>@1
+        +mode=$mode +cycles=$cycles {*}$options > [file join $folder model_bench.log] 2>@1
 }
 
 # Read a model record of one value per code

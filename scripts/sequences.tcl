@@ -8,6 +8,8 @@ namespace eval sequence {
     variable sine_cycles 13
     variable power_samples 1024
     variable power_cycles 103
+    variable short_samples 64
+    variable short_cycles 7
 }
 
 # Return the sixteen combinations of bits 1 to 4, bits 5 to 8 low
@@ -62,6 +64,13 @@ proc sequence::convert {} {
     variable sine_samples
     variable sine_cycles
     return [concat [sequence::linearity] [sequence::sine $sine_samples $sine_cycles]]
+}
+
+# Return the short sine of the main job, which reaches codes 0 and 255
+proc sequence::sine_short {} {
+    variable short_samples
+    variable short_cycles
+    return [sequence::sine $short_samples $short_cycles]
 }
 
 # Return the first microsecond of the power sine

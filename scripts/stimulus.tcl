@@ -9,7 +9,7 @@ set data_offset 1e-9
 set data_edge 150e-12
 set reset_code 128
 set never 1
-set ip_benches {settling convert power fullscale}
+set ip_benches {convert power fullscale}
 
 # Format one time in seconds for ngspice
 proc seconds {value} {
@@ -61,6 +61,39 @@ proc latch_states {code core} {
     return [join $lines \n]
 }
 
+# Return the drain that each cell's switch to OUTN feeds, cell 0 first
+proc switch_drains {} {
+    return {outn outn outn outn outn outn outn ln4 ln5 ln6 ln7 ln8}
+}
+
+# Return probe copies of every cell's source, cascode and switch to OUTN
+# Sign-off renumbers the devices of an extracted block, so no bench reads an operating point
+# inside one. Each probe is a schematic copy of its device outside the core, whose terminals
+# follow the labelled nets through unity-gain copies, so it carries the same V_dsat without
+# loading a net.
+proc probe_text {core} {
+    set lines [list "* probe copies of the array devices"]
+    set drains [switch_drains]
+    lappend lines "eprobe_vg probe_vg 0 vg 0 1" "eprobe_vcas probe_vcas 0 $core.vcas 0 1"
+    foreach node [lsort -unique $drains] {
+        set net [expr {$node eq "outn" ? "outn" : "$core.$node"}]
+        lappend lines "eprobe_$node probe_$node 0 $net 0 1"
+    }
+    for {set cell 0} {$cell < 12} {incr cell} {
+        lappend lines \
+            "eprobe_mid$cell probe_mid$cell 0 $core.xarray.mid$cell 0 1" \
+            "eprobe_tail$cell probe_tail$cell 0 $core.xarray.tail$cell 0 1" \
+            "eprobe_gate$cell probe_gate$cell 0 $core.sn$cell 0 1" \
+            "xprobe_source$cell probe_mid$cell probe_vg 0 0 sky130_fd_pr__nfet_01v8\
+                w=52 l=3.5 nf=8 ad=7.54 as=9.43 pd=2.32 ps=15.9" \
+            "xprobe_cascode$cell probe_tail$cell probe_vcas probe_mid$cell 0 sky130_fd_pr__nfet_01v8\
+                w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74" \
+            "xprobe_switch$cell probe_[lindex $drains $cell] probe_gate$cell probe_tail$cell 0\
+                sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16"
+    }
+    return [join $lines \n]
+}
+
 # Return the text of one stimulus: parameters, data sources and the latches' start state
 # Each file defines the latency and the second assertion of RST_N, and bench.spice defines
 # neither, because a later .param of the same name overrides the earlier one everywhere.
@@ -102,6 +135,9 @@ proc stimulus_text {name codes {parameters {}}} {
     if {$name ne "startup"} {
         lappend lines "" "* latches at the reset code" [latch_states $reset_code $core]
     }
+    if {$name eq "settling"} {
+        lappend lines "" [probe_text $core]
+    }
     return [join $lines \n]
 }
 
@@ -122,7 +158,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     file mkdir $folder
-    foreach name {superposition linearity settling convert power fullscale} {
+    foreach name {superposition linearity settling convert power fullscale sine_short} {
         set codes [sequence::$name]
         set parameters {}
         if {$name eq "settling"} {

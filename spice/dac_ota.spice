@@ -19,7 +19,7 @@ xmlx x d VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2 as=4 pd=9 ps=18
 xmout OUT x VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5 as=7.5 pd=22 ps=33 $ V_SG close to the mirror's, small load on x
 
 * compensate with Miller cap and nulling resistor
-xrz x z VSS sky130_fd_pr__res_high_po w=1 l=8 $ about 2.9 kohm, zero above the unity-gain frequency
+xrz x z VSS sky130_fd_pr__res_high_po w=1.41 l=11.7 $ about 2.97 kohm, zero above the unity-gain frequency
 xcc z OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=31 $ about 2 pF
 
 * add wire loads

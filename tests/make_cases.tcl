@@ -539,6 +539,36 @@ proc synth::main {directory} {
         "[expr {$middle - 2}] [lindex [split [lindex $lines $middle]] 1]"]
     sfdr_save $directory extra [concat $lines [list "$count 0.000000000"]]
     save [file join $directory sfdr_empty.txt] ""
+
+    # Write extracted netlists for the finger merge
+    # Four source fingers share mid0 and VSS in alternating order, two cascode fingers share
+    # the gate VCAS, and one finger with another gate must stay apart.
+    set fingers {
+        "X0 mid0 VG VSS VSS sky130_fd_pr__nfet_01v8 ad=0.9425 pd=6.79 as=1.885 ps=13.58 w=6.5 l=3.5"
+        "X1 VSS VG mid0 VSS sky130_fd_pr__nfet_01v8 ad=1.885 pd=13.58 as=0.9425 ps=6.79 w=6.5 l=3.5"
+        "X2 mid0 VG VSS VSS sky130_fd_pr__nfet_01v8 ad=0.9425 pd=6.79 as=1.2k ps=6.79 w=6.5 l=3.5"
+        "X3 VSS VG mid0 VSS sky130_fd_pr__nfet_01v8 ad=0.9425 pd=6.79 as=0.9425 ps=6.79 w=6.5 l=3.5"
+        "X4 tail0 VCAS mid0 VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.87 ps=6.435 w=4 l=0.5"
+        "X5 mid0 VCAS tail0 VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.435 as=0.58 ps=4.29 w=4 l=0.5"
+        "X6 tail0 SN0 OUTN VSS sky130_fd_pr__nfet_01v8_lvt ad=0.33 pd=2.33 as=0.62 ps=4.62 w=2 l=0.15"
+    }
+    set netlist [concat [list "* cell, extracted by Magic" ".subckt cell OUTN VG VCAS SN0 VSS"] $fingers \
+        [list "C0 mid0 VSS 1.5e-15" "C1 tail0 OUTN 2.5e-16" ".ends cell"]]
+    save [file join $directory merge_fingers.spice] [join $netlist \n]\n
+    set broken [lreplace $netlist 3 3 "X1 VSS VG mid0 VSS sky130_fd_pr__nfet_01v8 ad=1.885 pd=13.58 as=0.9425 ps=6.79 w=6.5 l=3.5 nf"]
+    save [file join $directory merge_garbled.spice] [join $broken \n]\n
+    set multiplied [lreplace $netlist 2 2 "[lindex $netlist 2] m=2"]
+    save [file join $directory merge_multiplied.spice] [join $multiplied \n]\n
+    save [file join $directory merge_empty.spice] "* cell\n.subckt cell A\n.ends cell\n"
+
+    # Write a block with one res_high_po off the kit's widths
+    save [file join $directory widths_off.spice] [join {
+        "* block"
+        ".subckt block A B VSS"
+        "xgood A n VSS sky130_fd_pr__res_high_po w=2.85 l=4.01 $ drawable"
+        "xbad n B VSS sky130_fd_pr__res_high_po w=1 l=8 $ no kit width"
+        ".ends block"
+    } \n]\n
     puts "cases: written to $directory"
 }
 

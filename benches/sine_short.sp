@@ -1,0 +1,19 @@
+* Short full-scale sine
+
+.include ../spice/dac_core.spice
+.include bench.spice
+.include stimulus/sine_short.spice
+
+xdut vdda vddd 0 clk d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn vg vg dac_core
+
+.control
+save v(outp) v(outn)
+tran 0.5n $&stop
+
+* hand the record to the plot
+set filetype=ascii
+write sine_short.raw v(outp) v(outn)
+echo "first = $&first" > schedule.txt
+echo "period = $&period" >> schedule.txt
+echo "delay = $&delay" >> schedule.txt
+.endc

@@ -1,0 +1,3 @@
+* cell
+.subckt cell A
+.ends cell
