@@ -11,6 +11,7 @@ STIMULUS := $(addprefix benches/stimulus/,superposition.spice linearity.spice se
 	convert.spice power.spice fullscale.spice sine_short.spice servo_loop.spice startup.spice)
 ARRAY := build/layout/dac_array.gds build/extracted/dac_array.merged.spice
 SINE_RUN := build/signoff/sine_short
+SINE_LOG := build/sine_short.log
 CONFIG_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 .PHONY: all stimulus sine check test signoff inputs crossings mismatch clean $(CONFIG_RUNS)
@@ -23,15 +24,14 @@ $(STIMULUS) &: scripts/stimulus.tcl scripts/sequences.tcl
 	$(TCLSH) scripts/stimulus.tcl benches/stimulus
 
 # run the main job, a short full-scale sine at tt on the core
-sine: $(SINE_RUN)/sim.log
+sine: $(SINE_LOG)
 
-$(SINE_RUN)/sim.log: $(STIMULUS) benches/sine_short.sp benches/bench.spice spice/*.spice $(ARRAY)
-	mkdir -p $(SINE_RUN)
+$(SINE_LOG): $(STIMULUS) benches/sine_short.sp benches/bench.spice spice/*.spice $(ARRAY)
 	$(SIGNOFF) sim signoff/tubsteerdac.toml sine_short --corner tt --out $(SINE_RUN) > $@.part
 	mv $@.part $@
 	cat $@
 
-doc/sine.png: $(SINE_RUN)/sim.log scripts/plot_sine.tcl
+doc/sine.png: $(SINE_LOG) scripts/plot_sine.tcl
 	$(TCLSH) scripts/plot_sine.tcl $(SINE_RUN)/spec $@ | $(GNUPLOT)
 
 # draw the unit cell array and its picture

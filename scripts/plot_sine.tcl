@@ -39,8 +39,9 @@ foreach code $codes value $samples {
     set worst [expr {max($worst, abs(($value - $low) / $lsb - $code))}]
 }
 set spectrum [sfdr::measure $samples $sequence::short_cycles]
-set summary [format "largest error %.3f LSB, SFDR %.1f dB of %d samples" \
-    $worst [dict get $spectrum sfdr_db] $count]
+set quantized [sfdr::measure $codes $sequence::short_cycles]
+set summary [format "largest error %.3f LSB, SFDR %.1f dB, codes alone %.1f dB" \
+    $worst [dict get $spectrum sfdr_db] [dict get $quantized sfdr_db]]
 puts stderr "plot_sine: $summary"
 
 # Write the whole waveform and its settled samples
@@ -63,7 +64,7 @@ puts "EOD"
 
 puts "set terminal pngcairo size 900,400 font ',10'"
 puts "set output '$output'"
-puts "set title 'tubsteerdac full-scale sine at tt on transistors ($summary)'"
+puts "set title \"tubsteerdac full-scale sine of $count samples at tt on transistors\\n$summary\""
 puts "set grid"
 puts "set xlabel 'time after the first sample (ns)'"
 puts "set ylabel 'V(OUTP) - V(OUTN) (V)'"
