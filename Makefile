@@ -34,18 +34,24 @@ $(SINE_LOG): $(STIMULUS) benches/sine_short.sp benches/bench.spice spice/*.spice
 doc/sine.png: $(SINE_LOG) scripts/plot_sine.tcl
 	$(TCLSH) scripts/plot_sine.tcl $(SINE_RUN)/spec $@ | $(GNUPLOT)
 
-# draw the unit cell array and its picture
+# draw every block and its picture
+# A leaf joins LEAVES once its script is in layout/, and its picture is drawn whole.
+LEAVES := $(filter-out dac_array,$(patsubst layout/%.tcl,%,$(wildcard layout/dac_*.tcl)))
 .PHONY: layout
-layout: build/layout/dac_array.gds doc/layout_array.png
+layout: build/layout/dac_array.gds doc/layout_array.png \
+	$(addprefix build/layout/,$(addsuffix .gds,$(LEAVES))) $(addprefix doc/layout_,$(addsuffix .png,$(LEAVES)))
 
-build/layout/dac_array.gds: layout/dac_array.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/dac_array.tcl > build/layout/magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
-	grep '^dac_array:' build/layout/magic.log
+		layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -5 build/layout/$*.log; exit 1; }
+	grep '^$*:' build/layout/$*.log
 
 doc/layout_array.png: build/layout/dac_array.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/dac_array.gds $@
+
+doc/layout_%.png: build/layout/%.gds layout/plot_block.py
+	$(PYTHON_EXE) layout/plot_block.py $< $@
 
 # extract the array and merge its parallel fingers, which the benches simulate
 build/extracted/dac_array.merged.spice: build/layout/dac_array.gds signoff/dac_array.toml scripts/merge_fingers.tcl

@@ -8,7 +8,7 @@ xdut vdda vddd 0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn tubsteerdac
 
 .control
 save v(outp) v(outn)
-tran 0.5n $&stop
+tran 1n $&stop
 
 * hand the record to the extractor
 set filetype=ascii

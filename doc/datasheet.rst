@@ -46,11 +46,11 @@ Pins
      - Function
    * - VDDA
      - supply
-     - 1.62 to 1.98 V. Array, ladders, servo and bias.
+     - 1.62 to 1.98 V. Array, ladders, servo, bias and the pull-ups of the switch drivers.
    * - VDDD
      - supply
      - 1.62 to 1.98 V and at most 0.05 V above VDDA. Front end, clock buffer, latches and
-       drivers.
+       the pull-downs of the switch drivers.
    * - VSS
      - ground
      - Common ground.
@@ -68,10 +68,14 @@ Pins
        by two flops, so the third rising edge after RST_N rises takes the first code.
    * - IREF
      - input
-     - 25 uA sourced into the pin. Sets the unit current.
+     - 25 uA sourced into the pin, which sits near 0.7 V. Sets the unit current.
    * - OUTP, OUTN
      - output
      - Differential current output into the internal 400 ohm network to VDDA on each side.
+
+The switch drivers pull the switch gates up to VDDA, so the on switch keeps its margin when
+VDDD is above VDDA. Both supplies are meant to come from one source. VDDD below VDDA by up to
+0.36 V was run at the corner crossings and is allowed.
 
 Note that the analog latches have no reset. With CLK stopped, the output keeps whatever code
 the latches hold, whatever the level of RST_N. After power-up you must run CLK for at least one
@@ -93,10 +97,19 @@ Timing
    * - Latency, D to output update
      - 1.5 periods
      - from the rising edge that registers D to the falling edge after the next
-   * - D change
-     - 0.9 ns to 1.2 ns after a rising edge
-     - the input delay that the front end's flow was timed with (5 % derate), D then held
-       until the next rising edge
+   * - D setup to the CLK pin's rising edge
+     - 0.26 ns
+     - flow's slow corner (ss, 100 C, 1.60 V) with the 5 % derate
+   * - D hold after the CLK pin's rising edge
+     - 0.11 ns
+     - flow's slow corner with the 5 % derate (0.05 ns at the fast corner)
+   * - RST_N release, setup (recovery) to the CLK pin's rising edge
+     - -0.14 ns
+     - flow's fast corner (ff, -40 C, 1.95 V), so a release up to 0.14 ns after the edge is
+       still taken by it
+   * - RST_N release, hold (removal) after the CLK pin's rising edge
+     - 0.76 ns
+     - flow's slow corner, so a release 0.76 ns or more after the edge is taken by the next one
    * - Output settling to 0.5 LSB
      - see the results table
      - from the falling edge of CLK, full-scale step and major carry
@@ -107,7 +120,7 @@ Timing
 Operating conditions
 --------------------
 
-Every figure is judged at four corners. VDDD equals VDDA at each of them.
+Every figure is judged at five corners. VDDD equals VDDA at each of them.
 
 .. list-table::
    :header-rows: 1
@@ -143,12 +156,19 @@ Every figure is judged at four corners. VDDD equals VDDA at each of them.
      - -40 C
      - low
      - smallest load, fastest edges and front end
+   * - ff_hot
+     - ff
+     - 1.62 V
+     - 125 C
+     - high
+     - least V_DS - V_dsat of the on switch, which has its lowest threshold while the high
+       resistors pull the output lowest
 
 The bench around the IP is the same at every corner. Each supply comes through 1 ohm. CLK is
 a 100 MHz square wave with 100 ps edges through 200 ohm, and each data input and RST_N has
-150 ps edges through 500 ohm, changing 1 ns after a rising edge. IREF is 25 uA with 1 Mohm and
-1 pF to VSS, which takes about 0.7 uA, so full scale is about 2.8 % low. Each output carries a
-1 pF cap_mim_m3_1 to VSS.
+150 ps edges through 500 ohm, changing 1 ns after a rising edge. The IREF source gives
+25.7 uA with 1 Mohm and 1 pF to VSS, so that 25 uA reaches the pin at its operating voltage
+(24.96 to 25.05 uA over the five corners). Each output carries a 1 pF cap_mim_m3_1 to VSS.
 
 Area
 ----
@@ -195,6 +215,12 @@ worst value over the four corners and the samples. The source column says what w
 
 Rows marked own are this project's additions to the specification's rows, and rows marked
 stretch gate nothing.
+
+Note that the kit's res_high_po model has its voltage-coefficient terms commented out, so no
+simulation of this IP shows the voltage coefficient of the output networks or the ladders. The
+linearity (dnl_lsb, inl_lsb, function_typ_lsb) and SFDR (sfdr_db, sfdr_stretch_db,
+sfdr_typ_db) figures below therefore leave out the distortion that the poly resistors' voltage
+coefficient adds to an R-loaded output.
 
 .. list-table::
    :header-rows: 1

@@ -98,25 +98,25 @@ the front end.
        one side is printed as a diagnostic.
      - superposition bench (``error_lsb``, ``error_outp_lsb``)
    * - 11
-     - The bench's 1 Mohm on IREF takes about 0.7 uA, so full scale is about 0.776 V, and code 128
-       sits at +0.5 LSB.
+     - The bench's 1 Mohm on IREF takes about 0.7 uA, so every figure ran at 97.2 % of the 25 uA
+       that the pin table promises, full scale was about 0.776 V and code 128 sat at +0.5 LSB.
      - low
-     - Stated in the README.
-     - fullscale bench (``swing_vppd``)
+     - The bench's source gives 25.7 uA, so 25 uA reaches the pin at its operating voltage
+       (24.96 to 25.05 uA over the five corners).
+     - row iref_pin_ua of the servo_loop bench at every corner (24.9 to 25.1 uA), fullscale
+       bench (``swing_vppd``)
    * - 12
-     - VDDD may exceed VDDA. With VDDA at 1.62 V and VDDD at 1.98 V at ss_hot, the on switch's
-       gate lifts the tail above the point where the switch stays saturated at full scale.
+     - VDDD may exceed VDDA. With the switch gates on VDDD, VDDD above VDDA lifts the tail under
+       each switch pair while the output stays put, and at ff, 125 C with passives high the on
+       switch sat 28 mV inside triode with VDDD 0.15 V above VDDA.
      - medium
-     - The case held: at ss_hot with VDDD at 1.98 V and VDDA at 1.62 V the on switch sat 96 mV
-       inside triode at full scale. The pin table first allowed 0.15 V, where ss_hot keeps
-       81 mV, but at ff, 125 C and passives high the switch sat 28 mV inside triode with VDDD
-       0.15 V above VDDA. The pin table now allows at most 0.05 V, where that crossing keeps
-       44 mV.
+     - The pin table allows at most 0.05 V. The drivers now pull the switch gates up to VDDA
+       (row 25), so the margin no longer depends on VDDD. The rows at VDDD 1.77 V stay as a
+       check that a VDDD above the rule does no harm.
      - rows settling_vddd_high_ns, switch_margin_vddd_high_v and superposition_vddd_high_lsb of
        ``signoff/tubsteerdac.toml`` (settling and superposition at ss_hot with VDDD at 1.77 V),
-       row switch_margin_ff_hot_v (ff_cold moved to 125 C and 1.62 V, VDDD at 1.67 V), and row
-       switch_margin_vddd_high_v of the corner crossings (ff, 125 C, passives high, VDDD at
-       1.67 V), which no locked corner can express because a corner keeps its passives
+       row switch_margin_ff_hot_v (ff_hot with VDDD at 1.67 V), and row switch_margin_vddd_high_v
+       of the corner crossings (ff_hot_low with VDDD at 1.67 V)
    * - 13
      - The start-up figure compared the current only with its own later value, so a servo that
        rests at a wrong current, or at none, read as a perfect start.
@@ -166,28 +166,25 @@ the front end.
        point.
      - row supply_offset_v at every corner (within 20 mV)
    * - 18
-     - VCAS is lifted by IREF through res_high_po, so at ss, 125 C, 1.62 V with passives low the
-       array source keeps only 27 mV of V_DS - V_dsat at full scale (127 mV at ss_hot), and the
-       cell's output resistance falls.
-     - low
-     - No row is lost there (superposition 0.074 LSB, full-scale settling 2.81 ns, swing
-       0.686 V), so the lift is unchanged. A longer lift resistor would move the same margin
-       from the cascode at ss_hot. The notes on the servo keep the case.
-     - crossing ss_hot_rlow of ``crossings/tubsteerdac_crossings.toml`` (superposition,
-       settling, fullscale, startup)
+     - VCAS was lifted by IREF through res_high_po, so the lift fell about 15 % at the low
+       resistor corner. At ss, 125 C, 1.62 V with passives low the array source kept 29.5 mV of
+       V_DS - V_dsat at full scale, and at ff, 125 C, 1.62 V with passives low 39 mV.
+     - medium
+     - The lift now follows the transistors. VCAS is the V_GS of a cascode replica at about four
+       times the cascode's density, stacked on a copy of the array source (same length, gate on
+       VG) that carries IREF in triode at a fixed fraction of the source's overdrive. Every
+       source, cascode and on switch keeps at least 50 mV at every locked corner and crossing.
+     - row saturation_margin_v of the settling bench (at least 50 mV at every corner), and the
+       same row at every crossing of ``crossings/tubsteerdac_crossings.toml``, ss_hot_rlow
+       among them
    * - 19
-     - CI could not come near 30 minutes with the extracted array, the start-up bench's two
-       20 us runs, the model's 40 transistor characterisations, the front end in the IP benches
-       and the faults, which rerun their rows at every corner.
+     - CI could not come near 30 minutes with the extracted array, the start-up bench's long
+       runs, the model's 40 transistor characterisations, the front end in the IP benches and
+       the faults, which rerun their rows at every corner. A whole run took 98 minutes.
      - high
-     - The start-up bench stays on dac_core and runs the ramp plus 5.5 us in both IREF cases.
-       Each model_sfdr run is one deck of 36 periods on dac_core and one Icarus run. The
-       circuit fault of the servo is aimed at the phase margin, the model's circuit fault at
-       a model SFDR row at tt alone without mismatch, the layout fault at LVS and the logic
-       fault at the Icarus testbench. The remaining cost is recorded, not removed: the
-       extraction splits every finger (224 transistors in the array), and the front end's
-       kit cells make the IP benches about 2.5 times slower than the core alone.
-     - README, section on run times (the whole CI run, one model_sfdr run, one linearity ramp)
+     - See row 30 for the levers. The faults are aimed at short rows: the servo's phase margin,
+       one model_sfdr run at tt without mismatch, LVS and the Icarus testbench.
+     - README, section on run times (the whole CI run and its longest run)
    * - 20
      - Corners beyond the four locked ones had never run: sf and fs, fast and hot at low
        supply, slow at high supply, and passives against transistors.
@@ -237,4 +234,59 @@ the front end.
        The static benches and the model's characterisation drive dac_core at 0.5 period.
      - every extractor's alignment check on the IP benches (settling, convert) and the tcltest
        cases of a misaligned record
-
+   * - 25
+     - The own row on the on switch's margin moved ff_cold to 125 C with passives low, but the
+       binding case has passives high: 41 mV with VDDD 0.05 V above VDDA, and 28 to 31 mV once
+       IREF delivers its full current. The lvt switch's 3 sigma threshold mismatch is about
+       21 mV.
+     - high
+     - A fifth locked corner, ff_hot (ff, 1.62 V, 125 C, passives high). The drivers' pull-ups
+       and the replica switch's gate are on VDDA, so the gate no longer follows VDDD. The row
+       moved to ff_hot with VDDD at 1.67 V and its limit to 50 mV.
+     - row switch_margin_ff_hot_v (at least 50 mV at ff_hot, VDDD 1.67 V), row
+       saturation_margin_v at every corner, crossing ss_hot_vddd_low (VDDA 1.98 V, VDDD 1.62 V)
+   * - 26
+     - The kit's res_high_po model has its voltage-coefficient terms commented out, so no
+       simulation shows the voltage coefficient of the load or the ladder, which an
+       R-loaded DAC turns into distortion.
+     - medium
+     - Stated in the datasheet beside the linearity and SFDR figures.
+     - datasheet, results section
+   * - 27
+     - The VCAS lift, IREF filter and nulling resistors were 1 um wide, which is no res_high_po
+       width of the kit (0.35, 0.69, 1.41, 2.85, 5.73 um), so they could not be drawn.
+     - low
+     - The lift resistor is gone (row 18). The IREF filter (w=1.41 l=42.8, about 10 kohm) and
+       the nulling resistor (w=1.41 l=11.7, about 2.97 kohm) take a kit width at their former
+       values.
+     - tcltest case ``widths-blocks`` (every res_high_po in ``spice/`` has a kit width) with
+       ``widths-caught``, and LVS once the blocks are drawn
+   * - 28
+     - The datasheet gave the data input as a window 0.9 to 1.2 ns after the rising edge, which
+       is the flow's input constraint and no setup or hold time that a user can integrate
+       against.
+     - low
+     - The flow bench times D and RST_N with zero input delay at the flow's slow and fast
+       corners with the 5 % derate, and prints setup and hold against the CLK pin (recovery and
+       removal for the release of RST_N). The datasheet's timing table gives them.
+     - flow bench (``d_setup_ns``, ``d_hold_ns``, ``rst_n_setup_ns``, ``rst_n_hold_ns``)
+   * - 29
+     - Drawing dac_bias would void the settling runs, which read the replica switch's V_dsat
+       with ``@m``, and sign-off renumbers extracted devices.
+     - high
+     - The settling bench reads every array source's, cascode's and switch's V_dsat from probe
+       copies outside the core whose terminals follow labelled nets. The servo_loop bench still
+       reads the OTA's pair and mirror margins with ``@m`` from the schematic, which must change
+       before dac_ota is drawn.
+     - settling bench at every corner (``saturation_margin_v``, ``switch_saturation_margin_v``)
+   * - 30
+     - CI could not meet its budget from its own figures: five corners make about 600 CPU-minutes
+       with the forms of the earlier run, which passes the 120-minute limit.
+     - high
+     - Each lever was judged by a paired run at the corner that binds its row and kept only
+       where the figure moved by less than 2 % of its margin: the array's parallel fingers
+       merged with ``m`` and ``mult``, ngspice's default tolerance, the settling bench on
+       ``dac_core``, a 1 ns largest step on the linearity and convert ramps, a start-up window
+       that ends 1 us after the ramp unless the current has not settled, the model's period
+       averages in closed form, and the two configurations run side by side.
+     - table of paired runs in the testbench notes, README section on run times

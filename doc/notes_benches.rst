@@ -4,13 +4,17 @@ Testbench notes
 Every bench includes ``benches/bench.spice``, which holds the bench conditions (supplies through
 1 ohm, CLK with 100 ps edges through 200 ohm, data with 150 ps edges through 500 ohm, IREF with
 1 Mohm and 1 pF, a 1 pF cap_mim_m3_1 on each output) and the schedule that the extractors read.
+The IREF source gives 25.7 uA, so that 25 uA reaches the pin at its operating voltage of about
+0.7 V. The servo_loop bench prints the pin current (``iref_pin_ua``), which the own row of that
+name holds between 24.9 and 25.1 uA at every corner.
 The data sources come from ``benches/stimulus/``, written by ``scripts/stimulus.tcl`` from the
 sequences in ``scripts/sequences.tcl``. Before the first code the data sit at code 128, and CLK
 runs for four periods, so every latch is written before the first measured code.
 
-The settling, power, convert and fullscale benches drive the whole IP (``tubsteerdac``), with
-the front end ahead of the analog core. The superposition, linearity, servo_loop and start-up
-benches drive ``dac_core`` alone. The latency follows the device:
+The power, convert and fullscale benches drive the whole IP (``tubsteerdac``), with the front
+end ahead of the analog core. The superposition, linearity, settling, servo_loop, start-up and
+clock_window benches drive ``dac_core`` alone, and so does ``sine_short``, the short sine that
+``make`` runs. The latency follows the device:
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +45,7 @@ fullscale bench's sets it to 1 s, beyond the end of every run.
 Every bench starts from a real logic state. The stimulus files hold ``.ic`` lines that put each
 latch's master and slave in the state of code 128, which a transient keeps while it finds its
 starting point, and ``.nodeset`` lines for the same nodes. In the IP benches these nodes are one
-level down (``xdut.xcore.xlatch0.m``, ``xdut.xcore.q0``), and so are the settling bench's probes
-(``xdut.xcore.sn0``, ``xdut.xcore.xarray.tail0`` and the replica switch in ``xdut.xcore.xbias``).
+level down (``xdut.xcore.xlatch0.m``, ``xdut.xcore.q0``).
 The servo_loop bench finds its operating point by ngspice's transient op alone and gives no loop
 figures if any latch is left unresolved (``latch_split_fraction`` below 0.9). The start-up bench
 has no latch lines, because its supplies start at zero.
@@ -51,6 +54,15 @@ The settling bench holds each code for 10 periods. A step is measured against th
 of its final code, read in the last period of the hold, and the extractor fails when two holds
 of one code (code 0 and code 127 each come twice) end more than 0.1 LSB apart. The first hold
 (code 0) also gives the bias nodes 150 ns after the start before the first measured step.
+
+The settling bench also gives the saturation margin (V_DS - V_dsat) of every array source,
+cascode and switch to OUTN at the end of the full-scale hold, where OUTN is lowest. Sign-off
+renumbers the devices of the extracted array, so no operating point is read inside it. Each
+device has a probe copy in the stimulus file, outside the core, whose drain, gate and source
+follow the core's labelled nets (``xdut.xarray.mid0``, ``xdut.xarray.tail0``, ``xdut.vcas``,
+``xdut.sn0``) through unity-gain voltage copies, so the probe has the device's V_dsat and loads
+no net. The deck prints the worst of each kind and ``saturation_margin_v``, the worst of all
+36, which the own row of that name holds to at least 50 mV at every corner.
 
 The fullscale bench runs this sequence, each hold 3 periods long:
 
@@ -89,6 +101,128 @@ instant.
 Every measure in the IP benches starts from 1e30, and the deck quits with status 1 when a value
 is still 1e30 after its measure, because a failed ngspice ``.meas`` keeps its old value and
 would otherwise print a stale number.
+
+Run-time levers
+---------------
+
+Each change of a bench's tolerance, step, window, level of hierarchy or netlist form was judged
+by a paired run at the corner that binds its row, and was kept only where the figure moved by
+less than 2 % of its margin (the limit less the row's worst figure of the last CI run). Each pair
+ran as ``signoff sim`` of the bench in a scratch configuration that held the decks and the model
+scripts before and after the change, on the repaired design and without mismatch, with up to
+eight runs side by side on an 8-core machine, as in CI. The scratch configuration was not kept.
+Times are wall-clock seconds of the one run.
+
+The changes are these. The array is simulated from the project's own extraction
+(``build/extracted/dac_array.merged.spice``, written by ``scripts/merge_fingers.tcl`` from
+Magic's), where the 224 fingers become 51 instances with ``m`` and ``mult`` set to their count,
+so each keeps its whole device's mismatch. The decks run at ngspice's default tolerance in place
+of ``reltol=1e-4``. The settling bench drives ``dac_core``. The linearity and convert ramps take
+a 1 ns largest step, since they read settled samples. The start-up runs end 1 us after the ramp
+and are run again to 5.5 us only where the current is still more than 1 % away. The model takes
+its period averages in closed form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 27 24 14 12
+
+   * - Bench
+     - Corner
+     - Change
+     - Figure before, after
+     - Time before, after
+     - 2 % of margin
+   * - superposition
+     - ss_hot
+     - merged fingers, default tolerance
+     - 0.066519, 0.066634 LSB
+     - 50, 17 s
+     - 0.0037 LSB
+   * - linearity
+     - tt
+     - merged fingers, default tolerance
+     - DNL 0.010819, 0.010841 LSB; INL 0.021654, 0.021678 LSB
+     - 643, 205 s
+     - 0.0032 LSB (DNL)
+   * - linearity
+     - tt
+     - 1 ns largest step, after the row above
+     - DNL 0.010841, 0.010823 LSB; INL 0.021678, 0.021688 LSB
+     - 205, 184 s
+     - 0.0032 LSB (DNL)
+   * - settling
+     - ss_hot
+     - ``dac_core`` in place of the IP, merged fingers, default tolerance
+     - full scale 4.3415, 4.3401 ns; glitch 0.485, 0.562 pV·s
+     - 1067, 297 s
+     - 13 ps; 0.19 pV·s
+   * - settling
+     - ss_cold
+     - as above
+     - carry 0.71378, 0.69314 ns; glitch 0.552, 0.588 pV·s
+     - 1109, 283 s
+     - 86 ps; 0.19 pV·s
+   * - startup
+     - ss_hot
+     - merged fingers, 1 us window after the ramp
+     - 0.10855, 0.10855 us (ramped IREF 0.09284 both)
+     - 1708, 648 s
+     - 0.098 us
+   * - model_inl
+     - tt
+     - merged fingers, default tolerance
+     - 0.018627, 0.018726 LSB
+     - 734, 238 s
+     - 0.0036 LSB
+   * - model_sfdr
+     - ff_cold
+     - merged fingers, default tolerance, closed-form averages
+     - 65.583, 65.593 dB
+     - 108, 33 s
+     - 0.31 dB
+   * - servo_loop
+     - ff_cold
+     - merged fingers
+     - 63.969, 63.959 deg
+     - 49, 21 s
+     - 0.18 deg
+   * - fullscale
+     - ff_cold
+     - merged fingers
+     - swing 0.66779, 0.66779 V; toggle 0.018902, 0.018902 LSB
+     - 181, 153 s
+     - 0.0013 V
+   * - power
+     - tt
+     - merged fingers
+     - 3.5964, 3.5964 mW
+     - 382, 337 s
+     - 0.13 mW
+   * - clock_window
+     - ff_cold
+     - merged fingers
+     - 0.15335, 0.15335 ns
+     - 163, 103 s
+     - 0.13 ps
+   * - convert
+     - tt
+     - merged fingers, default tolerance
+     - 0.023516, 0.023568 LSB
+     - 2765, 1057 s
+     - 0.02 LSB
+   * - convert
+     - tt
+     - 1 ns largest step, after the row above
+     - CONVERT_B
+     - CONVERT_BT
+     - 0.02 LSB
+
+Two more levers were tried on the settling bench and dropped. A 50 ps largest step in place of
+20 ps took the run at ss_hot to 140 s, with full-scale settling at 4.3375 ns, but the carry's
+glitch moved from 0.562 to 0.849 pV·s, more than its 0.19 pV·s. A 20 ps step only around the
+four measured steps, forced by the corners of a 1 mV PWL source into 1 Mohm, with 0.5 ns
+elsewhere, moved the carry at ss_cold from 0.693 to 0.971 ns and the glitch to 0.93 pV·s,
+because ngspice restarts the integration at first order at every breakpoint.
 
 Failures met
 ------------

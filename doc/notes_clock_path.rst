@@ -3,8 +3,10 @@ Clock path
 
 The clock path carries CLK from its pin to the gates of the twelve switch
 pairs. It is made of one clock buffer (``dac_clkbuf``), and for each unit
-cell one latch (``dac_latch``) and one switch driver (``dac_driver``). All
-three blocks run on VDDD. Every cell has the same latch, driver and load, so
+cell one latch (``dac_latch``) and one switch driver (``dac_driver``). The
+buffer and the latches run on VDDD. The drivers' pull-downs take their gates
+from the latch at VDDD levels, and their pull-ups are on VDDA, so that the
+switch gates rise to the output's own supply. Every cell has the same latch, driver and load, so
 the clock-to-switch delay is the same for every cell, and the major carry
 sees no systematic skew. The data bit is fanned out ahead of the latches
 (four latches for bit 1, two for bit 2, one for each other bit).
@@ -56,8 +58,19 @@ still conduct. If they crossed low, both would be nearly off at the crossing,
 and the tail under the pair would collapse and pull the cascode out of
 saturation. The high crossing is made by delaying the fall of the gate that
 turns off, not by slowing its edge. Because of the lag in the latch, the gate
-that turns on is near VDDD before the other one starts down. The crossing
-lies between 0.945 and 0.978 of VDDD over the corners.
+that turns on is near its rail before the other one starts down. The crossing
+lay between 0.945 and 0.978 of VDDD over the corners with the pull-ups on
+VDDD, and the settling bench prints it against VDDA now
+(``crossing_fraction_N``).
+
+The pull-ups are on VDDA because the on switch's V_DS - V_dsat is about
+V(OUT) - V(gate) plus the switch's threshold. With the gate on VDDD, a VDDD
+0.05 V above VDDA took 42 mV of margin at ff, 125 C with passives high,
+which left 30 mV at the full 25 uA of IREF, below the lvt switch's 3 sigma
+threshold mismatch of about 21 mV plus the transitions. The pull-up pfet's
+gate swings only to VDDD, so with VDDD below VDDA it sees a V_SG of
+VDDA - VDDD when it should be off (0.36 V at most), which leaves it deep in
+weak inversion.
 
 Ports
 -----
@@ -67,7 +80,7 @@ Subcircuit        Ports, in order
 ================  ==========================================================
 ``dac_clkbuf``    CLK, CKP (in phase with CLK), CKN (inverted), VDDD, VSS
 ``dac_latch``     D, CKP, CKN, Q, QB, VDDD, VSS
-``dac_driver``    Q, QB, SN (follows Q), SP (follows QB), VDDD, VSS
+``dac_driver``    Q, QB, SN (follows Q), SP (follows QB), VDDA, VSS
 ================  ==========================================================
 
 Both clock phases are used inside the latch.

@@ -21,7 +21,15 @@ both output networks:
 
 where w_k is the cell's weight (its unit current as it reaches the output, so the ladder cells
 carry 1/2 to 1/32 of a unit), g is the output conductance of one unit, and n_N and n_P count
-the seven direct units on each side. R is the network's design value of 400 ohm. The weights
+the seven direct units on each side.
+
+At each falling edge the model also closes the period that has just ended. It integrates every
+share over that period in closed form (a held start value, then the exponential towards its
+target, split where a delayed move starts) and solves the same networks once for the period
+averages, which it gives as ``average_p`` and ``average_n``. The networks are nonlinear in the
+shares only through the conductance term, which is below 0.5 %, so this differs from the
+average of the solved outputs only in the second order. The step of the continuous outputs
+(``+step_ps``, 50 ps unless set) does not touch the averages. R is the network's design value of 400 ohm. The weights
 carry the corner's resistor spread, so the product R * w_k is what the static codes measure.
 The ladder cells' own conductance reaches the output at half a unit or less and is left out.
 
@@ -63,8 +71,13 @@ Benches
 -------
 
 ``model_sfdr`` runs a 1024-sample full-scale sine of 103 cycles (10.06 MHz at 100 MS/s)
-through the model in Icarus and averages the differential output over each period, which keeps
-the area of every transition in the record. ``scripts/sfdr.tcl`` then takes the spectrum with
+through the model in Icarus and records the model's average of the differential output over
+each period, which keeps the area of every transition in the record. That run solves the
+continuous outputs only once a period (``+step_ps=10000``), because it reads only the averages.
+The earlier bench summed 200 points of the 50 ps output in every period, which took 22 to 33 s
+a run and read up to 0.5 mV off the exact average during a full-scale step. At ff_cold without
+mismatch the SFDR moved from 65.583 to 65.593 dB with both changes and the merged fingers of the
+next section's run (``signoff sim`` of model_sfdr in a scratch configuration, before and after). ``scripts/sfdr.tcl`` then takes the spectrum with
 tcllib's ``math::fourier`` and prints ``sfdr_db``. ``model_inl`` simulates the 256-code
 transistor ramp and the characterisation in one run of one sample, runs the same ramp through
 the model, sampled 9.5 ns after each update as the linearity bench samples, and prints the
@@ -79,6 +92,10 @@ unknown register bit or output counts as a failure.
 
 Results
 -------
+
+The runs of this table were made before the VCAS stack, the switch gates on VDDA, the full
+25 uA at IREF and the closed-form averages, except the last row. The CI run's figures are in
+the README.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +127,10 @@ Results
        applied to a copy)
      - 39.6 dB
      - The fault's target row is sfdr_typ_db (at least 50 dB).
+   * - the same, with the repairs and the closed-form averages (``signoff sim
+       signoff/tubsteerdac.toml model_sfdr --corner tt --samples 0`` in a patched copy)
+     - 39.5 dB
+     - Still caught.
 
 Failures
 --------

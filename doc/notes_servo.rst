@@ -22,13 +22,19 @@ line. Compensation is a 2 pF cap_mim_m3_1 in series with a 2.9 kohm res_high_po.
 current keeps gm1 near 25 uS, which puts the loop's unity gain near 3 MHz with 2 pF. The
 second pole is the output stage into the 13 pF of gate line.
 
-VCAS is the V_GS of a cascode replica at the unit's current density, lifted by a res_high_po
-of about 15 kohm that carries a copy of IREF. The array cascode's source then sits near
-0.37 V at tt, 0.38 V at ss_cold and 0.42 V at ss_hot. The window for that node is bounded
-below by the source's V_dsat plus 60 mV and above by the tail, set by the on switch, less the
-cascode's V_dsat and 50 mV. It is 0.36 to 0.48 V at ss_hot and 0.25 to 0.52 V at ss_cold, so
-the lifted replica lands near the middle of both. A replica of the on switch follows only the
-upper edge and would need its own offset to clear the lower edge at ss_hot.
+VCAS is the V_GS of a narrow cascode replica (xmcr, nfet_01v8 w=0.75 l=0.5) stacked on xmlift,
+a copy of the array source's length (nfet_01v8 w=12 l=3.5) whose gate is on VG. The IREF copy
+from the pfet mirror flows through both. xmlift carries that current at a density above the
+array source's, so it sits in triode at a fixed fraction of the source's overdrive, and xmcr
+runs at about four times the array cascode's density, which adds the cascode's overdrive once
+more. The array cascode's source then sits above the source's V_dsat by a margin that follows
+the transistors and not res_high_po. The window for that node is bounded below by the source's
+V_dsat and above by the tail, set by the on switch, less the cascode's V_dsat. At ss_hot it is
+about 220 mV wide, and the stack puts the node 131 mV above its lower edge and 89 mV below its
+upper one.
+
+The width of xmlift sets how deep in triode it runs. At 11 um it is near saturation, where
+its V_DS, and with it VCAS, moves by about 36 mV for 9 % of width, so 12 um was taken.
 
 No start-up device is used. The OTA and the VCAS branch are biased from the external IREF, so
 there is no self-biased loop, and the amplifier saturates in the correcting direction at either
@@ -65,8 +71,8 @@ Main sizes
      - nfet_01v8_lvt w=16 l=0.5 nf=4
    * - R1, R2 units
      - res_high_po w=2.85 l=16.3 (2 kohm each, five for R1, one for R2)
-   * - VCAS replica and lift resistor
-     - nfet_01v8 w=3.1 l=0.5, res_high_po w=1 l=46
+   * - VCAS replica and lift device
+     - nfet_01v8 w=0.75 l=0.5, nfet_01v8 w=12 l=3.5 nf=2 (gate on VG)
    * - VCAS pfet mirror
      - pfet_01v8 w=16 l=1 nf=4
    * - OTA tail, output sink
@@ -76,7 +82,7 @@ Main sizes
    * - OTA mirror, output device
      - pfet_01v8_lvt w=8 l=2 nf=2, pfet_01v8_lvt w=20 l=0.35 nf=4
    * - compensation
-     - cap_mim_m3_1 w=32 l=31, res_high_po w=1 l=8
+     - cap_mim_m3_1 w=32 l=31, res_high_po w=1.41 l=11.7
    * - VCAS decoupling
      - cap_mim_m3_1 w=22 l=22 (about 1 pF)
 
@@ -89,7 +95,9 @@ VCAS with their on switches into VDDA - 0.3 V, the supplies through 1 ohm, and I
 ``servo_loop.sp`` (Tian's method, broken between VGO and VG), ``servo_startup.sp`` (10 us
 ramp of both supplies, run to 20 us), ``servo_wrongstate.sp`` (VG forced to 0 or to VDDA) and
 ``servo_margins.sp`` (margin of every device in both blocks).
-These decks were design aids and are not kept in the repository. The project's own
+These decks were design aids and are not kept in the repository. The table predates the VCAS
+stack, the switch gates on VDDA and the full 25 uA at the pin, so its VCAS and margins are those
+of the first cut. The project's own
 servo_loop and startup benches, which drive the whole core, give the figures in the README.
 Margins are V_DS - V_dsat in mV. The start-up time is counted from the end of the ramp until
 the unit current stays within 1 % of its operating point, and is the larger of the IREF steady
@@ -228,12 +236,16 @@ supply at 0 and every figure came out as nothing. The DC and loop decks now star
 at the final value.
 
 *VCAS lift at ss with passives low and hot.* At ss, 125 C, 1.62 V and passives low the array
-source keeps only 27 mV of V_DS - V_dsat at full scale, against 127 mV at ss_hot. The lift
-under VCAS is IREF through res_high_po, and it falls about 15 % at the low resistor corner
-while the source's V_dsat does not. No row is lost there (superposition 0.074 LSB, full-scale
-settling 2.81 ns), so the lift was not changed. A longer lift resistor would take the same
-margin from the cascode at ss_hot (106 mV), and a lift that does not follow the resistor corner
-is left to a later cut. The figures are in the notes on corner crossings.
+source kept only 27 mV of V_DS - V_dsat at full scale (32 mV once IREF delivered its full
+25 uA), against 127 mV at ss_hot. The lift under VCAS was IREF through a 15 kohm res_high_po
+1 um wide, and it fell about 15 % at the low resistor corner while the source's V_dsat did not.
+That resistor was also no width the kit can draw. The lift became the triode stack above. Four
+sizes were swept over the five corners and fourteen crossings with the array as a schematic
+(scratch operating points, not kept): xmlift 14, 12, 18 and 11 um with xmcr 0.6, 0.8, 0.5 and
+0.8 um gave a worst source margin of 82, 74, 81 and 110 mV and a worst cascode margin of 77,
+103, 69 and 65 mV. 12 um with 0.75 um gave 83 and 89 mV. The settling bench's
+``saturation_margin_v`` now holds every source, cascode and on switch to at least 50 mV at every
+corner, and the crossings hold it too.
 
 Not yet run
 -----------

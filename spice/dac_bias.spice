@@ -41,9 +41,4 @@ xmlift csrc VG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3.5 nf=2 ad=3 as=6 pd=13 p
 xmcr VCAS VCAS csrc VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 nf=1 ad=0.375 as=0.375 pd=2.5 ps=2.5 $ cascode length, narrow for its V_GS
 xcvc VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, holds VCAS against switching kicks
 
-* add wire loads
-* Each is a few fF, so the smallest practical MIM square stands in for it.
-xcwrefs REFS VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcwreps REPS VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
 .ends dac_bias

@@ -23,7 +23,5 @@ Xckp_n CKP clk_inv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.
 * The local nodes carry about 2 fF, so they get the smallest legal MIM cap.
 Xclk_inv_wire clk_inv VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2.6 fF, local
 Xclk_buf_wire clk_buf VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2.6 fF, local
-Xckn_wire CKN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, spine past twelve latches
-Xckp_wire CKP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, spine past twelve latches
 
 .ends dac_clkbuf

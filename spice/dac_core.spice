@@ -55,4 +55,72 @@ xladdern OUTN ln4 ln5 ln6 ln7 ln8 VDDA VSS dac_ladder
 xbias IREF VG vcas refs reps nbias VDDA VSS dac_bias
 xota reps refs VGO nbias VDDA VSS dac_ota
 
+* estimated loads of the routes between blocks, until the macro is drawn
+* The clock spine runs about 380 um past the twelve latches (about 35 fF a phase), each latch
+* output about 2.6 fF to its driver, each switch gate about 5 fF from its driver, each ladder
+* node about 5 fF to the array, and REFS, REPS and the OTA's output a few fF each.
+xroute_ckp CKP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xroute_ckn CKN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xroute_q0 q0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb0 qb0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q1 q1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb1 qb1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q2 q2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb2 qb2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q3 q3 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb3 qb3 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q4 q4 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb4 qb4 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q5 q5 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb5 qb5 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q6 q6 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb6 qb6 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q7 q7 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb7 qb7 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q8 q8 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb8 qb8 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q9 q9 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb9 qb9 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q10 q10 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb10 qb10 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_q11 q11 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_qb11 qb11 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xroute_sn0 sn0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp0 sp0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn1 sn1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp1 sp1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn2 sn2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp2 sp2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn3 sn3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp3 sp3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn4 sn4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp4 sp4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn5 sn5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp5 sp5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn6 sn6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp6 sp6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn7 sn7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp7 sp7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn8 sn8 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp8 sp8 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn9 sn9 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp9 sp9 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn10 sn10 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp10 sp10 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sn11 sn11 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_sp11 sp11 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_lp4 lp4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_ln4 ln4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_lp5 lp5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_ln5 ln5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_lp6 lp6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_ln6 ln6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_lp7 lp7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_ln7 ln7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_lp8 lp8 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_ln8 ln8 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_refs refs VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xroute_reps reps VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xroute_vgo VGO VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
 .ends dac_core

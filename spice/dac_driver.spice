@@ -21,8 +21,4 @@ Xsn_n SN QB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365
 Xsp_p SP Q VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into the switch gate
 Xsp_n SP Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ clean fall once Q is up, 0.42 gave more skew
 
-* estimated wire loads
-Xsn_wire SN VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF, route to the switch gate
-Xsp_wire SP VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF, route to the switch gate
-
 .ends dac_driver

@@ -28,11 +28,4 @@ xhl8b l8h VDDA VSS sky130_fd_pr__res_high_po w=2.85 l=4.01 $ 2R, second half
 xta L8 th VSS sky130_fd_pr__res_high_po w=2.85 l=4.01 $ 2R, first half
 xtb th VDDA VSS sky130_fd_pr__res_high_po w=2.85 l=4.01 $ 2R, second half
 
-* wire loads, ladder nodes to the array
-xwl4 L4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF of wire to the array
-xwl5 L5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF of wire to the array
-xwl6 L6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF of wire to the array
-xwl7 L7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF of wire to the array
-xwl8 L8 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF of wire to the array
-
 .ends dac_ladder

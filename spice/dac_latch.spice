@@ -34,10 +34,4 @@ Xslave_keep_n Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 a
 Xslave_keepb_p QB Q VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the released side up
 Xslave_keepb_n QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
-* estimated wire loads
-* Only the route to the driver is worth a cap, and it is about 2 fF, so it
-* gets the smallest legal MIM cap. The nodes inside the cell carry less.
-Xq_wire Q VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2.6 fF, route to the driver
-Xqb_wire QB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2.6 fF, route to the driver
-
 .ends dac_latch

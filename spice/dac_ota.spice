@@ -25,6 +25,5 @@ xcc z OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=31 $ about 2 pF
 * add wire loads
 * Each is a few fF, so the smallest practical MIM square stands in for it.
 xcwx x VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcwo OUT VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 .ends dac_ota
