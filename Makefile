@@ -9,7 +9,10 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(addprefix benches/stimulus/,superposition.spice linearity.spice settling.spice \
 	convert.spice power.spice fullscale.spice sine_short.spice servo_loop.spice startup.spice)
-ARRAY := build/layout/dac_array.gds build/extracted/dac_array.merged.spice
+LEAVES := $(filter-out dac_array,$(patsubst layout/%.tcl,%,$(wildcard layout/dac_*.tcl)))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,dac_array $(LEAVES)))
+MERGED := $(addprefix build/extracted/,$(addsuffix .merged.spice,dac_array dac_bias dac_ota dac_clkbuf))
+DRAWN := $(LAYOUTS) $(MERGED)
 SINE_RUN := build/signoff/sine_short
 SINE_LOG := build/sine_short.log
 CONFIG_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
@@ -26,7 +29,7 @@ $(STIMULUS) &: scripts/stimulus.tcl scripts/sequences.tcl
 # run the main job, a short full-scale sine at tt on the core
 sine: $(SINE_LOG)
 
-$(SINE_LOG): $(STIMULUS) benches/sine_short.sp benches/bench.spice spice/*.spice $(ARRAY)
+$(SINE_LOG): $(STIMULUS) benches/sine_short.sp benches/bench.spice spice/*.spice $(DRAWN)
 	$(SIGNOFF) sim signoff/tubsteerdac.toml sine_short --corner tt --out $(SINE_RUN) > $@.part
 	mv $@.part $@
 	cat $@
@@ -34,12 +37,9 @@ $(SINE_LOG): $(STIMULUS) benches/sine_short.sp benches/bench.spice spice/*.spice
 doc/sine.png: $(SINE_LOG) scripts/plot_sine.tcl
 	$(TCLSH) scripts/plot_sine.tcl $(SINE_RUN)/spec $@ | $(GNUPLOT)
 
-# draw every block and its picture
-# A leaf joins LEAVES once its script is in layout/, and its picture is drawn whole.
-LEAVES := $(filter-out dac_array,$(patsubst layout/%.tcl,%,$(wildcard layout/dac_*.tcl)))
+# draw every block and its picture, each leaf's picture whole
 .PHONY: layout
-layout: build/layout/dac_array.gds doc/layout_array.png \
-	$(addprefix build/layout/,$(addsuffix .gds,$(LEAVES))) $(addprefix doc/layout_,$(addsuffix .png,$(LEAVES)))
+layout: $(LAYOUTS) doc/layout_array.png $(addprefix doc/layout_,$(addsuffix .png,$(LEAVES)))
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
@@ -53,17 +53,19 @@ doc/layout_array.png: build/layout/dac_array.gds layout/plot_layout.py
 doc/layout_%.png: build/layout/%.gds layout/plot_block.py
 	$(PYTHON_EXE) layout/plot_block.py $< $@
 
-# extract the array and merge its parallel fingers, which the benches simulate
-build/extracted/dac_array.merged.spice: build/layout/dac_array.gds signoff/dac_array.toml scripts/merge_fingers.tcl
-	$(SIGNOFF) extract signoff/dac_array.toml dac_array
-	$(TCLSH) scripts/merge_fingers.tcl build/extracted/dac_array.spice $@
+# extract a drawn block and merge its parallel fingers, which the whole DAC's benches simulate
+# The ladder, latch and driver have no parallel fingers, so the whole DAC's benches take
+# sign-off's own extraction of them.
+build/extracted/%.merged.spice: build/layout/%.gds signoff/%.toml scripts/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 test:
 	$(TCLSH) tests/all.tcl
 
 # build what every configuration reads, the front end's flow beside the rest
 inputs:
-	$(MAKE) -j 3 stimulus $(ARRAY) frontend
+	$(MAKE) -j 4 stimulus $(DRAWN) frontend
 
 # run every configuration at once, each line marked with its configuration
 signoff: inputs

@@ -6,6 +6,20 @@
 
 xdut vdda vddd 0 clk d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn vgo vg dac_core
 
+* copy the OTA's pair and mirror outside the core
+* Sign-off renumbers the devices of a drawn block, so the margins come from probe copies whose
+* terminals follow the OTA's labelled nets through unity-gain copies and load none of them.
+eprobe_inp probe_inp 0 xdut.reps 0 1
+eprobe_inm probe_inm 0 xdut.refs 0 1
+eprobe_tail probe_tail 0 xdut.xota.tail 0 1
+eprobe_x probe_x 0 xdut.xota.x 0 1
+eprobe_d probe_d 0 xdut.xota.d 0 1
+eprobe_vdda probe_vdda 0 vdda 0 1
+xprobe_pair_plus probe_x probe_inp probe_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1 as=2 pd=5 ps=10
+xprobe_pair_minus probe_d probe_inm probe_tail 0 sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1 as=2 pd=5 ps=10
+xprobe_mirror_diode probe_d probe_d probe_vdda probe_vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2 as=4 pd=9 ps=18
+xprobe_mirror_output probe_x probe_d probe_vdda probe_vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2 as=4 pd=9 ps=18
+
 * Tian's probe between the OTA output and the gate line
 vprobe vg vgo dc 0 ac 1
 iprobe 0 vg dc 0 ac 0
@@ -42,10 +56,10 @@ let reference_pin = 1e6 * (@ireference[current] - @rreference[i])
 echo "iref_pin_ua = $&reference_pin"
 
 * report the saturation margins of the OTA's input pair and mirror
-let pair_plus = abs(@m.xdut.xota.xminp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xota.xminp.msky130_fd_pr__nfet_01v8[vdsat])
-let pair_minus = abs(@m.xdut.xota.xminm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xota.xminm.msky130_fd_pr__nfet_01v8[vdsat])
-let mirror_diode = abs(@m.xdut.xota.xmld.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xota.xmld.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mirror_output = abs(@m.xdut.xota.xmlx.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xota.xmlx.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_plus = abs(@m.xprobe_pair_plus.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_pair_plus.msky130_fd_pr__nfet_01v8[vdsat])
+let pair_minus = abs(@m.xprobe_pair_minus.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_pair_minus.msky130_fd_pr__nfet_01v8[vdsat])
+let mirror_diode = abs(@m.xprobe_mirror_diode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_mirror_diode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mirror_output = abs(@m.xprobe_mirror_output.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_mirror_output.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let pair_margin = pair_plus
 if pair_minus < pair_margin
   let pair_margin = pair_minus

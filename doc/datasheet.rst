@@ -173,29 +173,55 @@ a 100 MHz square wave with 100 ps edges through 200 ohm, and each data input and
 Area
 ----
 
+Every analog block is drawn. The table gives each block's drawn area from its own sign-off
+configuration (``signoff run signoff/BLOCK.toml``, LVS figure ``BLOCK.area_um2``), and the
+front end's die from its flow. The blocks are not yet placed together, so the total is the sum
+of their areas before the macro's placement and supply straps.
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 34 12 14 40
 
-   * - Part
+   * - Block
+     - Copies
      - Area
-     - Source
+     - Size of one copy
    * - Unit cell array (``dac_array``)
+     - 1
      - 9430 um2
-     - drawn, 440.9 um by 21.4 um with its dummies
+     - 440.9 um by 21.4 um with its dummies
+   * - Output ladder (``dac_ladder``)
+     - 2
+     - 1966 um2
+     - 68.25 um by 14.40 um
+   * - Bias (``dac_bias``)
+     - 1
+     - 3261 um2
+     - 66.90 um by 48.74 um, with the 1 pF VCAS capacitor over its resistors
+   * - Servo OTA (``dac_ota``)
+     - 1
+     - 2440 um2
+     - 76.49 um by 31.91 um, with the 2 pF Miller capacitor
+   * - Latch (``dac_latch``)
+     - 12
+     - 2107 um2
+     - 31.46 um by 5.58 um, one array column wide
+   * - Switch driver (``dac_driver``)
+     - 12
+     - 2227 um2
+     - 31.46 um by 5.90 um, one array column wide
+   * - Clock buffer (``dac_clkbuf``)
+     - 1
+     - 56 um2
+     - 5.80 um by 9.73 um
    * - Front end (``dac_frontend``)
+     - 1
      - 2500 um2
      - placed and routed, 50 um by 50 um die with 33 cells of 480.5 um2
-   * - Ladders, latches, drivers, clock buffer, bias and OTA
-     - about 11300 um2
-     - estimate, not drawn: device area times 3.5 (``tclsh scripts/area_estimate.tcl``)
    * - Total
-     - about 23000 um2
+     -
+     - about 23990 um2
      - before the blocks are placed together
-
-The factor of 3.5 is the ratio of the drawn array to the devices of its twelve cells. The OTA's
-2 pF compensation capacitor and the 1 pF capacitor on VCAS take about 1500 um2 of the
-estimate.
 
 Results
 -------

@@ -136,7 +136,7 @@ the front end.
      - Transient benches start from ``.ic`` lines that set every latch to code 128. The
        servo_loop bench finds its operating point by ngspice's transient op and withholds its
        figures if a latch is unresolved. The start-up reference comes from a settled 1 us run.
-       The settling bench holds each code for 10 periods and its extractor fails when two holds
+       The settling bench holds each code for 6 periods and its extractor fails when two holds
        of one code end more than 0.1 LSB apart.
      - servo_loop bench at every corner (``latch_split_fraction``), settling bench at every
        corner, tcltest case ``settling-drift``
@@ -146,7 +146,7 @@ the front end.
        settled in 3.98 ns.
      - medium
      - Each step is measured against the static value of its final code, read at the end of a
-       10-period hold, and repeated holds must agree (row 14).
+       6-period hold, and repeated holds must agree (row 14).
      - tcltest cases ``settling-tail`` (the tail is measured, 48 ns) and ``settling-drift``
    * - 16
      - The settling bench read the array switch's V_dsat through the array's device names, which
@@ -271,14 +271,18 @@ the front end.
        removal for the release of RST_N). The datasheet's timing table gives them.
      - flow bench (``d_setup_ns``, ``d_hold_ns``, ``rst_n_setup_ns``, ``rst_n_hold_ns``)
    * - 29
-     - Drawing dac_bias would void the settling runs, which read the replica switch's V_dsat
-       with ``@m``, and sign-off renumbers extracted devices.
+     - Drawing dac_bias and dac_ota would void the settling and servo_loop runs, which read the
+       replica switch's V_dsat and the OTA pair's and mirror's margins with ``@m``, and sign-off
+       renumbers extracted devices. The Miller-capacitor fault would then end in a crash.
      - high
-     - The settling bench reads every array source's, cascode's and switch's V_dsat from probe
-       copies outside the core whose terminals follow labelled nets. The servo_loop bench still
-       reads the OTA's pair and mirror margins with ``@m`` from the schematic, which must change
-       before dac_ota is drawn.
-     - settling bench at every corner (``saturation_margin_v``, ``switch_saturation_margin_v``)
+     - No bench reads ``@m`` inside the core. The settling bench reads every array source's,
+       cascode's and switch's V_dsat, and the servo_loop bench the OTA pair's and mirror's, from
+       probe copies outside the core whose terminals follow labelled nets through unity-gain
+       copies. The Miller fault is drawn in the schematic and the layout alike, so LVS matches
+       and the phase margin fails.
+     - settling and servo_loop benches at every corner on the extracted blocks
+       (``saturation_margin_v``, ``pair_margin_v``, ``mirror_margin_v``), fault
+       ``tests/faults/ota_miller_cap_to_ground.patch`` (fails servo_phase_margin_deg)
    * - 30
      - CI could not meet its budget from its own figures: five corners make about 600 CPU-minutes
        with the forms of the earlier run, which passes the 120-minute limit.
@@ -286,7 +290,40 @@ the front end.
      - Each lever was judged by a paired run at the corner that binds its row and kept only
        where the figure moved by less than 2 % of its margin: the array's parallel fingers
        merged with ``m`` and ``mult``, ngspice's default tolerance, the settling bench on
-       ``dac_core``, a 1 ns largest step on the linearity and convert ramps, a start-up window
+       ``dac_core`` with holds of 6 periods, a 1 ns largest step on the linearity and convert
+       ramps, a start-up window
        that ends 1 us after the ramp unless the current has not settled, the model's period
        averages in closed form, and the two configurations run side by side.
      - table of paired runs in the testbench notes, README section on run times
+   * - 31
+     - A leaf's estimated wire loads include routes between leaves (the clock spine, the driver to
+       switch and latch output routes, the ladder to array wires), which would vanish with the
+       leaf's schematic and judge the clock window and settling on a lighter path than the one
+       that will be built.
+     - medium
+     - The loads of routes between leaves are in ``dac_core`` until the macro is drawn. The clock
+       spine is drawn inside the latches, which abut into one row, so the core keeps only the
+       route from the buffer to that row. With the drawn spine (about 64 fF on CKN) the clock
+       window ended at 0.176 ns at ff_cold, and the clock buffer's path to CKN's fall was
+       resized (row 32).
+     - row clock_window_end_ns and the settling rows with every leaf extracted
+   * - 32
+     - The drawn latch row puts about twice the estimated wiring on the clock phases, and with every
+       leaf extracted the latches' open window at the rising edge ended 0.176 ns after the pin at
+       ff_cold, over the 0.16 ns that the front end's minimum output delay was set from.
+     - high
+     - The path that ends the window (clk_inv falling, clk_buf rising, CKN falling) was made
+       stronger: the input inverter's nfet 1.5 to 2.25 um, the first stage's pfet 2 to 3 um and
+       CKN's nfet 4 to 6 um. The front end's constraint is unchanged.
+     - row clock_window_end_ns at ff_cold, own row clkbuf_fall_delay_ns of
+       ``signoff/dac_clkbuf.toml``
+   * - 33
+     - The ladder's own row could not fail on capacitance-only extraction, because its units are
+       identical, and a wiring slip that LVS passes (five squares of li1 in an arm) moves the
+       major carry by about 1.6 LSB.
+     - medium
+     - Identical heads and straps on every unit, arms equal within 1 ohm by hand calculation, and
+       the ladder's own configuration extracts wire resistance. The planted layout slip joins
+       neighbouring heads on li1.
+     - row ladder_weight_error_lsb of ``signoff/dac_ladder.toml`` with its fault
+       ``tests/faults/dac_ladder_joins_on_li.patch``

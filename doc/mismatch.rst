@@ -1,20 +1,19 @@
 Mismatch beyond CI
 ==================
 
-CI draws mismatch on the linearity bench only, with 10 fixed seeds at tt. The runs below take
-the same seeds to the two slow corners, where the sources' overdrive and the ladder resistors
-move most, and to the fullscale bench at tt, where the servo's offset becomes a gain error.
-Every run simulates the extraction of the drawn array and the other blocks as schematics.
-They were run once and are not part of CI. You repeat them with ``make mismatch``, which runs
+CI draws mismatch on the linearity bench with 10 fixed seeds at tt, on the model's agreement
+(3 seeds at tt) and on the model's SFDR (10 seeds at each corner). The runs below take the
+linearity bench's seeds to the two slow corners, where the sources' overdrive and the ladder
+resistors move most, and the fullscale bench's to tt, where the servo's offset becomes a gain
+error. You repeat them with ``make mismatch``, which runs
 ``signoff run crossings/tubsteerdac_mismatch.toml``.
 
-Results
--------
-
-The linearity figures come from
-``signoff sim signoff/tubsteerdac.toml linearity --corner ss_cold,ss_hot --samples 10``, and
-the swing from ``signoff sim crossings/tubsteerdac_mismatch.toml fullscale`` (10 samples at
-tt). Both were run with the array as drawn in this release.
+Every figure below comes from one ``make mismatch MISMATCH_FLAGS="-j 3"`` on commit 52c3db1's
+design (the VCAS stack, the switch gates on VDDA, 25 uA at IREF), with the array simulated from
+its merged extraction and every other block as its schematic. It ended SIGNOFF PASS. ngspice
+draws mismatch in the order of the netlist, so a sample here is not the sample of the same
+number in an earlier or later netlist: merging the array's fingers, moving the route loads into
+the core and extracting more blocks each draw every device anew.
 
 .. list-table::
    :header-rows: 1
@@ -23,45 +22,40 @@ tt). Both were run with the array as drawn in this release.
      - Limit
      - Corner
      - Worst of 10 samples
-     - Range over the samples
+     - Mean, standard deviation
    * - dnl_lsb
      - at most 0.6 LSB
      - ss_cold
-     - 0.496 LSB (sample 9)
-     - 0.110 to 0.496 LSB
+     - 0.582 LSB (sample 6, code 127)
+     - 0.236, 0.138 LSB
    * - dnl_lsb
      - at most 0.6 LSB
      - ss_hot
-     - 0.373 LSB (sample 9)
-     - 0.098 to 0.373 LSB
+     - 0.466 LSB (sample 6)
+     - 0.186, 0.112 LSB
    * - inl_lsb
      - at most 1 LSB
      - ss_cold
-     - 0.317 LSB (sample 9)
-     - 0.102 to 0.317 LSB
+     - 0.333 LSB (sample 6)
+     - 0.169, 0.079 LSB
    * - inl_lsb
      - at most 1 LSB
      - ss_hot
-     - 0.251 LSB (sample 9)
-     - 0.077 to 0.251 LSB
-   * - swing_vppd
+     - 0.278 LSB (sample 6)
+     - 0.140, 0.060 LSB
+   * - function_swing_vppd
      - 0.60 to 1.00 V
      - tt
-     - 0.748 V (sample 2)
-     - 0.748 to 0.790 V
+     - 0.766 to 0.803 V
+     - 0.789, 0.011 V
 
-Every figure is within its limit. The largest DNL is at ss_cold, where the LSB is smallest
-(3.21 to 3.39 mV against 3.49 to 3.66 mV at ss_hot), so a given unit error is a larger part of
-it. The swing spreads by 13 mV (1.7 %, one sigma) around its mean of 0.771 V at tt, which is
-the servo's offset and the replica's mismatch acting on every unit at once.
+Every figure is within its limit, but the major carry binds. Sample 6 at ss_cold comes within
+0.018 LSB of the DNL limit, where the LSB is smallest (3.30 to 3.39 mV) and a unit error is the
+largest part of it. Over these 20 ramps the DNL's spread (0.11 to 0.14 LSB of standard deviation
+over samples whose worst is mostly the carry) is in line with the plan's 0.20 LSB for the carry
+alone, so one sample in ten that lands near 0.6 LSB is expected now and then, and no margin is
+left for a larger resistor spread. The swing spreads by 11 mV (1.4 %) around 0.789 V at tt, the
+servo's offset and the replica's mismatch acting on every unit at once.
 
-Each linearity ramp took 11.4 CPU-minutes on average (227 CPU-minutes for the 20 ramps, four
-at a time on a loaded machine). The drawn array is extracted finger by finger, so it holds 224
-transistors where the schematic had 56, which is most of the increase over the schematic's
-6.5 minutes.
-
-Not run
--------
-
-Mismatch at ff_cold and at the corner crossings, mismatch on the settling, superposition and
-servo benches, and noise were not run.
+Not run: mismatch at ff_cold and ff_hot, at the corner crossings, on the settling, superposition
+and servo benches, and noise.

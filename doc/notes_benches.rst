@@ -50,10 +50,10 @@ The servo_loop bench finds its operating point by ngspice's transient op alone a
 figures if any latch is left unresolved (``latch_split_fraction`` below 0.9). The start-up bench
 has no latch lines, because its supplies start at zero.
 
-The settling bench holds each code for 10 periods. A step is measured against the static value
+The settling bench holds each code for 6 periods. A step is measured against the static value
 of its final code, read in the last period of the hold, and the extractor fails when two holds
 of one code (code 0 and code 127 each come twice) end more than 0.1 LSB apart. The first hold
-(code 0) also gives the bias nodes 150 ns after the start before the first measured step.
+(code 0) also gives the bias nodes 110 ns after the start before the first measured step.
 
 The settling bench also gives the saturation margin (V_DS - V_dsat) of every array source,
 cascode and switch to OUTN at the end of the full-scale hold, where OUTN is lowest. Sign-off
@@ -111,7 +111,8 @@ less than 2 % of its margin (the limit less the row's worst figure of the last C
 ran as ``signoff sim`` of the bench in a scratch configuration that held the decks and the model
 scripts before and after the change, on the repaired design and without mismatch, with up to
 eight runs side by side on an 8-core machine, as in CI. The scratch configuration was not kept.
-Times are wall-clock seconds of the one run.
+Times are wall-clock seconds of the one run, which depend on how many runs shared the machine,
+so the convert bench's rows also give ngspice's count of time points.
 
 The changes are these. The array is simulated from the project's own extraction
 (``build/extracted/dac_array.merged.spice``, written by ``scripts/merge_fingers.tcl`` from
@@ -162,6 +163,18 @@ its period averages in closed form.
      - carry 0.71378, 0.69314 ns; glitch 0.552, 0.588 pV·s
      - 1109, 283 s
      - 86 ps; 0.19 pV·s
+   * - settling
+     - ss_hot
+     - holds of 6 periods in place of 10, every block extracted but the clock buffer
+     - full scale 4.4997, 4.4993 ns; carry 1.2668, 1.2668 ns; glitch 2.4047, 2.4047 pV·s
+     - 414, 281 s
+     - 10 ps; 0.15 pV·s
+   * - settling
+     - ss_cold
+     - as above
+     - carry 1.2304, 1.2302 ns; glitch 1.8707, 1.8697 pV·s
+     - 401, 293 s
+     - 75 ps; 0.16 pV·s
    * - startup
      - ss_hot
      - merged fingers, 1 us window after the ramp
@@ -208,13 +221,13 @@ its period averages in closed form.
      - tt
      - merged fingers, default tolerance
      - 0.023516, 0.023568 LSB
-     - 2765, 1057 s
+     - 2765, 1057 s (63017, 29780 time points)
      - 0.02 LSB
    * - convert
      - tt
      - 1 ns largest step, after the row above
-     - CONVERT_B
-     - CONVERT_BT
+     - 0.023568, 0.023573 LSB
+     - 1057, 1317 s (29780, 27759 time points; the second ran beside eleven other runs on 8 cores)
      - 0.02 LSB
 
 Two more levers were tried on the settling bench and dropped. A 50 ps largest step in place of
@@ -282,7 +295,8 @@ Transient op too short for the servo
 Slow tails hidden by a short hold
    The first settling bench held each code for three periods and took the final value at the
    end of the hold. A synthetic full-scale step with a slow 3 LSB tail still read as settled.
-   The holds are now 10 periods, the final value is the static value at the end of the hold,
+   The holds became 10 periods (6 since the run-time levers), the final value is the static
+   value at the end of the hold,
    and repeated holds of one code must agree. The tcltest cases ``settling-tail`` and
    ``settling-drift`` cover both.
 

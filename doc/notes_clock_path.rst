@@ -25,7 +25,7 @@ the 24 clock gates of its phase in the twelve latches and a spine of about
 
 CKP is one stage ahead of CKN on purpose. At the falling edge the masters
 close before the slaves open. At the rising edge both stages are open for
-one stage delay (66 to 126 ps over the corners), which passes nothing new
+one stage delay (66 to 126 ps over the corners with the first sizes), which passes nothing new
 because D holds for 1 ns after that edge. Note that this sets a hold time:
 D must not change within about 0.13 ns after the rising edge of CLK, or
 the output would update on the rising edge.
@@ -88,14 +88,20 @@ Both clock phases are used inside the latch.
 Sizes
 -----
 
-All devices have l=0.15 um. Widths are in um.
+All devices have l=0.15 um. Widths are in um. The clock buffer's path from the rising pin to
+CKN's fall was made stronger once the latches were drawn: their abutted row puts about 64 fF of
+wiring on CKN, and with every block extracted the window ended 0.176 ns after the pin at
+ff_cold, over its 0.16 ns. With the sizes below it ends at 0.133 ns (``signoff sim
+signoff/tubsteerdac.toml clock_window --corner ff_cold``, every block drawn), and the buffer's
+falling edge is about 28 ps slower at ss_cold.
 
 ===============================  ====================  ==========================
 Device                           nfet / pfet width     Reason
 ===============================  ====================  ==========================
-clock input inverter             1.5 / 3               drives stage one and CKP
-clock stage one                  1 / 2                 fan-out of four into CKN
-CKP and CKN drivers              4 / 8 (nf=2)          24 gates and a spine each
+clock input inverter             2.25 / 3              fast fall ends the window
+clock stage one                  1 / 3                 fast rise into CKN's nfet
+CKP driver                       4 / 8 (nf=2)          24 gates and a spine
+CKN driver                       6 / 8 (nf=2)          fast fall ends the window
 latch data inverter              0.42 / 0.84           not timing critical
 master write stack devices       1                     beat the keeper pfet
 master keepers                   0.42 / 0.42           weak

@@ -79,7 +79,7 @@ inverted output, a swapped bit order and a record shifted by a period:
   highest, code 128 between 0.5 and 1.5 LSB above each hold of code 127, and
   each measured step to start moving after its clock edge and to pass its mid
   level within one delay. Each step is measured against the static value of
-  its final code, read in the last period of its 10-period hold, and two holds
+  its final code, read in the last period of its 6-period hold, and two holds
   of one code that end more than 0.1 LSB apart fail the run, because the
   output has then not reached its static value.
 

@@ -7,10 +7,11 @@ Design
 The servo sets the unit current of the array from the bench's reference current.
 IREF enters a diode-connected nfet_01v8, and a 1:1 copy pulls that current through R1 (five
 2 kohm res_high_po units in series) from VDDA, so REFS sits about 0.24 V below VDDA. A replica
-unit cell (array source, array cascode and one on switch with its gate at VDDD) pulls its
+unit cell (array source, array cascode and one on switch with its gate at VDDA) pulls its
 current through R2, one more unit of the same resistor, to give REPS. dac_ota drives VG until
-REPS equals REFS, which makes the replica current IREF x R1 / R2. With the bench's 1 Mohm pin
-load taking about 0.7 uA, the target is 121.5 uA.
+REPS equals REFS, which makes the replica current IREF x R1 / R2. The bench puts 25 uA into
+the pin, so the target is 125 uA. The table below was taken with 24.3 uA at the pin, when the
+target was 121.5 uA.
 
 The copy that feeds R1 is cascoded by an nfet_01v8_lvt whose gate is VCAS. Its lower V_GS
 places the copy's drain near 0.58 V, close to the diode's 0.70 V, so the output conductance of
@@ -49,7 +50,7 @@ Ports
    * - Subcircuit
      - Ports, in order
    * - dac_bias
-     - IREF VG VCAS REFS REPS NBIAS VDDA VDDD VSS
+     - IREF VG VCAS REFS REPS NBIAS VDDA VSS
    * - dac_ota
      - INP INM OUT NBIAS VDDA VSS
 
@@ -78,7 +79,7 @@ Main sizes
    * - OTA tail, output sink
      - nfet_01v8 w=8 l=4 nf=2, nfet_01v8 w=80 l=1 nf=16
    * - OTA input pair
-     - nfet_01v8 w=4 l=8
+     - nfet_01v8 w=4 l=8 nf=2 (two halves of 2 um, as drawn)
    * - OTA mirror, output device
      - pfet_01v8_lvt w=8 l=2 nf=2, pfet_01v8_lvt w=20 l=0.35 nf=4
    * - compensation

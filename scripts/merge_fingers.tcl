@@ -2,7 +2,7 @@
 #
 # usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice
 #
-# Magic writes every finger as its own device. Fingers with the same model, size, gate, bulk
+# Magic writes every finger as its own device. MOS fingers with the same model, size, gate, bulk
 # and pair of diffusion nets become one instance with m and mult set to their count. m scales
 # the device and mult scales the kit's mismatch term, so the merged instance keeps the spread
 # of the whole device. Diffusion areas and perimeters are averaged per finger after each
@@ -70,7 +70,8 @@ set groups [dict create]
 set order {}
 set devices 0
 foreach line [split $text \n] {
-    if {![regexp -nocase {^x} $line]} {
+    if {![regexp -nocase {^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $line -> model]
+            || ![string match *fet* $model]} {
         lappend lines [list text $line]
         continue
     }
@@ -95,7 +96,7 @@ foreach line [split $text \n] {
     dict set groups $key $group
 }
 if {$devices == 0} {
-    fail "$source_path holds no device"
+    fail "$source_path holds no MOS device"
 }
 
 # Write the merged netlist

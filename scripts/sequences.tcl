@@ -3,7 +3,7 @@
 namespace eval sequence {
     variable hold 3
     variable toggles 16
-    variable settling_hold 10
+    variable settling_hold 6
     variable sine_samples 128
     variable sine_cycles 13
     variable power_samples 1024

@@ -11,7 +11,8 @@ xrnb IREF NBIAS VSS sky130_fd_pr__res_high_po w=1.41 l=42.8 $ about 10 kohm, kee
 * copy IREF through R1
 xmr1 refd IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=8 as=10 pd=36 ps=45 $ 1:1 copy of the diode
 * Cascode the copy with an lvt device, so that its drain sits near the diode's V_GS.
-* The copy then keeps within 1 % of the diode, where a plain cascode left it 2.7 % low.
+* The copy then keeps within 0.6 % of the diode at tt and 1.4 % cold, where a plain
+* cascode left it 2.7 % low.
 xmr1c REFS VCAS refd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4 as=6 pd=18 ps=27 $ V_GS near VCAS - V(IREF)
 xr1a VDDA r1a VSS sky130_fd_pr__res_high_po w=2.85 l=16.3 $ one R2 unit, 2 kohm
 xr1b r1a r1b VSS sky130_fd_pr__res_high_po w=2.85 l=16.3 $ one R2 unit

@@ -56,11 +56,12 @@ xbias IREF VG vcas refs reps nbias VDDA VSS dac_bias
 xota reps refs VGO nbias VDDA VSS dac_ota
 
 * estimated loads of the routes between blocks, until the macro is drawn
-* The clock spine runs about 380 um past the twelve latches (about 35 fF a phase), each latch
-* output about 2.6 fF to its driver, each switch gate about 5 fF from its driver, each ladder
-* node about 5 fF to the array, and REFS, REPS and the OTA's output a few fF each.
-xroute_ckp CKP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xroute_ckn CKN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* The clock spine is drawn in the latches, which abut into one row, so only the route from
+* the buffer to the row is estimated here (about 5 fF a phase). Each latch output takes about
+* 2.6 fF to its driver, each switch gate about 5 fF from its driver, each ladder node about
+* 5 fF to the array, and REFS, REPS and the OTA's output a few fF each.
+xroute_ckp CKP VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xroute_ckn CKN VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xroute_q0 q0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xroute_qb0 qb0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xroute_q1 q1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1

@@ -63,6 +63,11 @@ test merge-count {seven fingers give three instances and keep every capacitor} -
         [lindex [dict get $result lines] end]
 } -result {3 2 {.ends cell}}
 
+test merge-passive {a resistor and a capacitor pass through unchanged} -body {
+    set lines [dict get [merge merge_fingers.spice] lines]
+    list [lsearch -inline $lines X7*] [lsearch -inline $lines X8*]
+} -result {{X7 OUTN VG VSS sky130_fd_pr__res_high_po_2p85 l=4.01} {X8 VCAS VSS sky130_fd_pr__cap_mim_m3_1 l=22 w=22}}
+
 # Inputs that must fail
 test merge-garbled {a parameter without a value fails} -body {
     set result [merge merge_garbled.spice]

@@ -7,6 +7,10 @@ tcltest::configure {*}$argv
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root scripts sequences.tcl]
 
+# Name the four measured steps after their positions in the sequence
+lassign [dict get [sequence::settling_steps] fullscale] up down
+lassign [dict get [sequence::settling_steps] carry] carry_up carry_down
+
 # Compute the expected figures of first-order steps
 set lsb [expr {0.796 / 255}]
 proc fullscale {lag tau} {
@@ -28,11 +32,11 @@ proc triangle {height} {
 test settling-nominal {tau 0.5 ns after a 0.3 ns lag} -body {
     check [extract settling set_nominal.raw] [list \
         fullscale_ns [fullscale 0.3 0.5] 0.01 \
-        step10_ns [fullscale 0.3 0.5] 0.01 \
-        step20_ns [fullscale 0.3 0.5] 0.01 \
+        step${up}_ns [fullscale 0.3 0.5] 0.01 \
+        step${down}_ns [fullscale 0.3 0.5] 0.01 \
         carry_ns [carry 0.3 0.5] 0.01 \
-        step40_ns [carry 0.3 0.5] 0.01 \
-        step50_ns [carry 0.3 0.5] 0.01 \
+        step${carry_up}_ns [carry 0.3 0.5] 0.01 \
+        step${carry_down}_ns [carry 0.3 0.5] 0.01 \
         carry_glitch_pvs [impulse 0.5] 0.01]
 } -result {}
 
@@ -47,22 +51,22 @@ test settling-tau {tau 0.6 ns without lag} -body {
 test settling-worst-first {the slower full-scale and carry steps come first} -body {
     check [extract settling set_worst_a.raw] [list \
         fullscale_ns [fullscale 0.3 0.7] 0.01 \
-        step10_ns [fullscale 0.3 0.7] 0.01 \
-        step20_ns [fullscale 0.3 0.5] 0.01 \
+        step${up}_ns [fullscale 0.3 0.7] 0.01 \
+        step${down}_ns [fullscale 0.3 0.5] 0.01 \
         carry_ns [carry 0.3 0.8] 0.01 \
-        step40_ns [carry 0.3 0.8] 0.01 \
-        step50_ns [carry 0.3 0.4] 0.01 \
+        step${carry_up}_ns [carry 0.3 0.8] 0.01 \
+        step${carry_down}_ns [carry 0.3 0.4] 0.01 \
         carry_glitch_pvs [impulse 0.8] 0.01]
 } -result {}
 
 test settling-worst-last {the slower full-scale and carry steps come last} -body {
     check [extract settling set_worst_b.raw] [list \
         fullscale_ns [fullscale 0.3 0.7] 0.01 \
-        step10_ns [fullscale 0.3 0.5] 0.01 \
-        step20_ns [fullscale 0.3 0.7] 0.01 \
+        step${up}_ns [fullscale 0.3 0.5] 0.01 \
+        step${down}_ns [fullscale 0.3 0.7] 0.01 \
         carry_ns [carry 0.3 0.8] 0.01 \
-        step40_ns [carry 0.3 0.4] 0.01 \
-        step50_ns [carry 0.3 0.8] 0.01 \
+        step${carry_up}_ns [carry 0.3 0.4] 0.01 \
+        step${carry_down}_ns [carry 0.3 0.8] 0.01 \
         carry_glitch_pvs [impulse 0.8] 0.01]
 } -result {}
 
@@ -71,8 +75,8 @@ test settling-glitch-first-positive {a +20 pVs glitch ahead of a -12 pVs glitch}
     check [extract settling set_glitch_a.raw] [list \
         carry_glitch_pvs 20 0.1 \
         carry_ns [triangle 40] 0.01 \
-        step40_ns [triangle 40] 0.01 \
-        step50_ns [triangle 24] 0.01 \
+        step${carry_up}_ns [triangle 40] 0.01 \
+        step${carry_down}_ns [triangle 24] 0.01 \
         fullscale_ns [fullscale 0.3 0.5] 0.01]
 } -result {}
 
@@ -80,8 +84,8 @@ test settling-glitch-last-negative {a +12 pVs glitch ahead of a -20 pVs glitch} 
     check [extract settling set_glitch_b.raw] [list \
         carry_glitch_pvs 20 0.1 \
         carry_ns [triangle 40] 0.01 \
-        step40_ns [triangle 24] 0.01 \
-        step50_ns [triangle 40] 0.01]
+        step${carry_up}_ns [triangle 24] 0.01 \
+        step${carry_down}_ns [triangle 40] 0.01]
 } -result {}
 
 # Slow tails count against the step
@@ -93,7 +97,7 @@ test settling-tail {a 3 LSB tail of tau 30 ns after the full-scale rise is measu
     set tail [expr {0.3 + 30 * log(3 / (0.5 * $k + $residual))}]
     check [extract settling set_tail.raw] [list \
         fullscale_ns $tail 0.05 \
-        step10_ns $tail 0.05]
+        step${up}_ns $tail 0.05]
 } -result {}
 
 test settling-drift {holds of code 0 that end 0.3 LSB apart fail} -body {

@@ -1,23 +1,23 @@
 * Data for the settling bench, written by scripts/stimulus.tcl (do not edit)
 
-.param tclk=10n tedge=50n codes=60 latency=0.5 hold=10 reassert=1
+.param tclk=10n tedge=50n codes=36 latency=0.5 hold=6 reassert=1
 
-vdata7 data7 0 pwl(0 {vddd} 51n {vddd} 51.15n 0 151n 0 151.15n {vddd} 251n {vddd}
-+ 251.15n 0 451n 0 451.15n {vddd} 551n {vddd} 551.15n 0)
-vdata6 data6 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
-+ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
-vdata5 data5 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
-+ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
-vdata4 data4 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
-+ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
-vdata3 data3 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
-+ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
-vdata2 data2 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
-+ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
-vdata1 data1 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
-+ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
-vdata0 data0 0 pwl(0 0 151n 0 151.15n {vddd} 251n {vddd} 251.15n 0 351n 0
-+ 351.15n {vddd} 451n {vddd} 451.15n 0 551n 0 551.15n {vddd})
+vdata7 data7 0 pwl(0 {vddd} 51n {vddd} 51.15n 0 111n 0 111.15n {vddd} 171n {vddd}
++ 171.15n 0 291n 0 291.15n {vddd} 351n {vddd} 351.15n 0)
+vdata6 data6 0 pwl(0 0 111n 0 111.15n {vddd} 171n {vddd} 171.15n 0 231n 0
++ 231.15n {vddd} 291n {vddd} 291.15n 0 351n 0 351.15n {vddd})
+vdata5 data5 0 pwl(0 0 111n 0 111.15n {vddd} 171n {vddd} 171.15n 0 231n 0
++ 231.15n {vddd} 291n {vddd} 291.15n 0 351n 0 351.15n {vddd})
+vdata4 data4 0 pwl(0 0 111n 0 111.15n {vddd} 171n {vddd} 171.15n 0 231n 0
++ 231.15n {vddd} 291n {vddd} 291.15n 0 351n 0 351.15n {vddd})
+vdata3 data3 0 pwl(0 0 111n 0 111.15n {vddd} 171n {vddd} 171.15n 0 231n 0
++ 231.15n {vddd} 291n {vddd} 291.15n 0 351n 0 351.15n {vddd})
+vdata2 data2 0 pwl(0 0 111n 0 111.15n {vddd} 171n {vddd} 171.15n 0 231n 0
++ 231.15n {vddd} 291n {vddd} 291.15n 0 351n 0 351.15n {vddd})
+vdata1 data1 0 pwl(0 0 111n 0 111.15n {vddd} 171n {vddd} 171.15n 0 231n 0
++ 231.15n {vddd} 291n {vddd} 291.15n 0 351n 0 351.15n {vddd})
+vdata0 data0 0 pwl(0 0 111n 0 111.15n {vddd} 171n {vddd} 171.15n 0 231n 0
++ 231.15n {vddd} 291n {vddd} 291.15n 0 351n 0 351.15n {vddd})
 
 * latches at the reset code
 .ic v(xdut.xlatch0.m)={vddd} v(xdut.xlatch0.mb)=0 v(xdut.q0)={vddd} v(xdut.qb0)=0
