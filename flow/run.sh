@@ -21,7 +21,9 @@ fi
 echo "frontend: make $* in $work"
 start=$(date +%s)
 cd "$work"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$@" \
+
+# The flow's steps must run one after another, so a parallel make above hands it no job slots.
+MAKEFLAGS= MFLAGS= make -j 1 -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$@" \
     > "$work/flow.log" 2>&1 || {
     tail -n 30 "$work/flow.log"
     echo "frontend: flow failed, see $work/flow.log"
