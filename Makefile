@@ -17,7 +17,7 @@ SINE_RUN := build/signoff/sine_short
 SINE_LOG := build/sine_short.log
 CONFIG_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all stimulus sine check test signoff inputs crossings mismatch clean $(CONFIG_RUNS)
+.PHONY: all stimulus sine check test signoff inputs crossings mismatch clean $(CONFIG_RUNS) signoff-tubsteerdac
 
 all: stimulus doc/sine.png
 
@@ -65,14 +65,21 @@ test:
 
 # build what every configuration reads, the front end's flow beside the rest
 inputs:
-	$(MAKE) -j 4 stimulus $(DRAWN) frontend
+	$(MAKE) -j 4 --no-print-directory stimulus $(DRAWN) frontend
 
-# run every configuration at once, each line marked with its configuration
-signoff: inputs
-	$(MAKE) -j $(words $(CONFIG_RUNS)) --output-sync=line $(CONFIG_RUNS)
+# run the drawn blocks' own configurations beside the front end's flow, two cores each, and the
+# whole DAC on every core once the flow is done, each line marked with its configuration
+BLOCK_RUNS := $(filter-out signoff-tubsteerdac,$(CONFIG_RUNS))
+signoff:
+	$(MAKE) -j 4 --no-print-directory stimulus $(DRAWN)
+	$(MAKE) -j $(words signoff-tubsteerdac $(BLOCK_RUNS)) --output-sync=line --no-print-directory \
+		signoff-tubsteerdac $(BLOCK_RUNS)
 
-$(CONFIG_RUNS): signoff-%:
-	$(SIGNOFF) run signoff/$*.toml 2>&1 | sed -u 's/^/[$*] /'
+$(BLOCK_RUNS): signoff-%:
+	$(SIGNOFF) run signoff/$*.toml -j 2 2>&1 | sed -u 's/^/[$*] /'
+
+signoff-tubsteerdac: frontend
+	$(SIGNOFF) run signoff/tubsteerdac.toml 2>&1 | sed -u 's/^/[tubsteerdac] /'
 
 # run the corner crossings outside the locked corners, which CI leaves out
 crossings: inputs

@@ -4,6 +4,9 @@
 .include bench.spice
 .include stimulus/convert.spice
 
+* The longest run of CI, so it takes a looser tolerance, which moved its error by 0.0002 LSB.
+.options reltol=2e-3
+
 xdut vdda vddd 0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn tubsteerdac
 
 .control

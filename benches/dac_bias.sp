@@ -53,7 +53,7 @@ set missing = 1e30
 
 * find the gate voltage at which REPS meets REFS, as the servo does
 let vg_servo = $missing
-dc vgate 0.3 1.3 1m
+dc vgate 0.3 1.3 5m
 let servo_error = v(reps) - v(refs)
 meas dc vg_servo when servo_error=0 cross=1
 if vg_servo >= $missing

@@ -68,7 +68,7 @@ xload11 d_load ckp ckn q11 qb11 vddd 0 dac_latch
 
 .control
 save v(clk) v(q) v(qb) v(sn) v(sp)
-tran 5p 50n 0 5p
+tran 5p 50n 0 20p
 
 * time both outputs and the switch gates' crossing against the falling CLK at the pin
 * Q rises on edges 1 and 3 and falls on edges 2 and 4. A failed measure keeps its old value, so

@@ -229,9 +229,72 @@ its period averages in closed form.
      - 0.023568, 0.023573 LSB
      - 1057, 1317 s (29780, 27759 time points; the second ran beside eleven other runs on 8 cores)
      - 0.02 LSB
+   * - convert
+     - tt
+     - ``reltol=2e-3``, every block extracted
+     - 0.023686, 0.023908 LSB
+     - 964, 869 s (25709, 22436 time points)
+     - 0.02 LSB
 
-Two more levers were tried on the settling bench and dropped. A 50 ps largest step in place of
-20 ps took the run at ss_hot to 140 s, with full-scale settling at 4.3375 ns, but the carry's
+The rows below marked dropped kept their figure but gained too little time to be worth a change
+(startup, model_sfdr, fullscale), or moved their figure too far (driver_crossing). The drawn
+blocks' own benches were judged the same way as the whole DAC's, each at the corner that binds
+its row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 27 24 14 12
+
+   * - Bench
+     - Corner
+     - Change
+     - Figure before, after
+     - Time before, after
+     - 2 % of margin
+   * - bias_copy (``signoff/dac_bias.toml``)
+     - ss_cold
+     - gate sweep in 5 mV steps in place of 1 mV
+     - -1.3256, -1.3256 %
+     - 57, 12 s
+     - 0.013 %
+   * - latch_delay (``signoff/dac_latch.toml``)
+     - ss_cold
+     - 20 ps largest step in place of 5 ps
+     - 0.7815, 0.7810 ns
+     - 125, 46 s
+     - 2.4 ps
+   * - startup, dropped
+     - ss_hot
+     - ``reltol=3e-3``, every block extracted
+     - 0.11901, 0.11879 us
+     - 736, 704 s
+     - 0.098 us
+   * - model_sfdr, dropped
+     - ff_cold
+     - 1 ns largest step in the characterisation, every block extracted
+     - 65.549, 65.548 dB
+     - 29, 28 s of ngspice
+     - 0.31 dB
+   * - fullscale, dropped
+     - ff_cold
+     - 1 ns largest step, every block extracted
+     - toggle 0.020775, 0.020775 LSB; reset 0.00031, 0.00048 LSB
+     - 131, 123 s
+     - 0.0096 LSB
+   * - driver_crossing (``signoff/dac_driver.toml``), dropped
+     - ff_hot
+     - 20 ps largest step in place of 5 ps
+     - 0.9333, 0.9288 of VDDA
+     - 44, 15 s
+     - 0.0027
+
+Three more levers were tried and dropped. Holding each code of the model's characterisation for
+one period in place of two took a model_sfdr run at ff_cold from 44 to 33 s and moved the SFDR
+from 65.549 to 65.626 dB, within its 0.31 dB, but the fitted output conductance went from 0.108
+to 0.258 uS, because a single period's sample is not yet static enough for the small
+differences that the conductance is solved from, and the model's agreement on samples 1 and 2
+at tt went from 0.021 and 0.023 LSB to 0.039 and 0.042 LSB, against 0.0036 LSB. On the settling bench, a 50 ps largest step in
+place of 20 ps took the run at ss_hot to 140 s, with full-scale settling at 4.3375 ns, but the carry's
 glitch moved from 0.562 to 0.849 pV·s, more than its 0.19 pV·s. A 20 ps step only around the
 four measured steps, forced by the corners of a 1 mV PWL source into 1 Mohm, with 0.5 ns
 elsewhere, moved the carry at ss_cold from 0.693 to 0.971 ns and the glitch to 0.93 pV·s,
