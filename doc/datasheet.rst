@@ -24,10 +24,10 @@ is an nfet_01v8 source under a cascode with a switch pair above it.
     IREF ----> dac_bias --> dac_ota --> VG (gate line of the twelve sources)
 
 You supply the code D in offset binary. The front end registers it on the rising edge of CLK,
-the twelve analog latches take it on the falling edge, and the output follows. OUTN receives
-the currents of the ones and OUTP those of the zeros, so V(OUTP) - V(OUTN) rises with the code,
-from about -0.39 V at code 0 to +0.39 V at code 255. One LSB is about 3.0 mV differential, and
-code 128 sits half an LSB above zero.
+the twelve analog latches take it on the next falling edge, half a period later, and the output
+follows. OUTN receives the currents of the ones and OUTP those of the zeros, so
+V(OUTP) - V(OUTN) rises with the code, from about -0.40 V at code 0 to +0.40 V at code 255 at
+tt. One LSB is about 3.1 mV differential, and code 128 sits half an LSB above zero.
 
 A reference servo holds every unit current at IREF x R1 / R2. It is a two-stage Miller OTA
 compensated by a cap_mim_m3_1 capacitor, the only feedback loop in the IP. The unit current
@@ -57,7 +57,7 @@ Pins
    * - CLK
      - input
      - 100 MHz sample clock. The front end registers D on its rising edge and the output
-       updates on its falling edge.
+       updates on the next falling edge.
    * - D[7:0]
      - input
      - Offset-binary code, D[7] is bit 1 (MSB).
@@ -95,8 +95,8 @@ Timing
      - 100 MS/s
      - CLK at 100 MHz, 50 % duty cycle
    * - Latency, D to output update
-     - 1.5 periods
-     - from the rising edge that registers D to the falling edge after the next
+     - 0.5 period
+     - from the rising edge that registers D to the next falling edge
    * - D setup to the CLK pin's rising edge
      - 0.26 ns
      - flow's slow corner (ss, 100 C, 1.60 V) with the 5 % derate
@@ -168,15 +168,16 @@ The bench around the IP is the same at every corner. Each supply comes through 1
 a 100 MHz square wave with 100 ps edges through 200 ohm, and each data input and RST_N has
 150 ps edges through 500 ohm, changing 1 ns after a rising edge. The IREF source gives
 25.7 uA with 1 Mohm and 1 pF to VSS, so that 25 uA reaches the pin at its operating voltage
-(24.96 to 25.05 uA over the five corners). Each output carries a 1 pF cap_mim_m3_1 to VSS.
+(the own row iref_pin_ua under Results). Each output carries a 1 pF cap_mim_m3_1 to VSS.
 
 Area
 ----
 
 Every analog block is drawn. The table gives each block's drawn area from its own sign-off
-configuration (``signoff run signoff/BLOCK.toml``, LVS figure ``BLOCK.area_um2``), and the
-front end's die from its flow. The blocks are not yet placed together, so the total is the sum
-of their areas before the macro's placement and supply straps.
+configuration (``signoff run signoff/BLOCK.toml``, LVS figure ``BLOCK.area_um2``) in the CI run
+named under Results, and the front end's die from its flow. The blocks are not yet placed
+together, so the total is the sum of their areas before the macro's placement and supply
+straps.
 
 .. list-table::
    :header-rows: 1
@@ -226,15 +227,18 @@ of their areas before the macro's placement and supply straps.
 Results
 -------
 
-Every figure below was made by ``bash .ci/run`` on a clean clone of commit 452e2ba, which runs
-``signoff run`` on ``signoff/tubsteerdac.toml`` and ``signoff/dac_array.toml``, and gives the
-worst value over the four corners and the samples. The source column says what was simulated:
+Every figure below was made by one ``bash .ci/run`` on a clean clone of commit cc1ed50, which
+ran ``signoff run`` on ``signoff/tubsteerdac.toml`` and on each block's own configuration, and
+every configuration ended SIGNOFF PASS. The commit after it changed only documents and the
+titles of the plots. Each row gives the worst value over the five corners and the samples. The
+rows with samples take 10 fixed-seed mismatch samples at tt (linearity), 3 at tt (model
+agreement) or 10 at each corner (model SFDR). The source column says what was simulated:
 
-* extracted array: ngspice with the Magic extraction of the drawn array and every other analog
-  block as its schematic with estimated wire loads;
-* IP: the bench drives the whole IP, with the front end's routed netlist, its kit cells from
+* extracted core: ngspice on ``dac_core`` with every analog block from its Magic extraction
+  (capacitance only) and the routes between blocks as estimated loads;
+* IP: the extracted core with the front end's routed netlist ahead of it, its kit cells from
   ``signoff extract`` and a kit capacitor for each net's wire load;
-* model: the real-number model in Icarus, with parameters from the extracted array at the same
+* model: the real-number model in Icarus, with parameters from the extracted core at the same
   corner and sample;
 * RTL, routed front end: Icarus on the RTL, and OpenSTA and the flow's checks on the routed
   database.
@@ -261,94 +265,87 @@ coefficient adds to an R-loaded output.
      - Bench
    * - superposition_lsb
      - at most 0.25 LSB
-     - 0.056 LSB
-     - ss_hot
-     - from 0.029
-     - extracted array
+     - 0.101 LSB
+     - ff_hot
+     - from 0.052
+     - extracted core
      - superposition
-   * - array_superposition_lsb
-     - at most 0.25 LSB
-     - 0.056 LSB
-     - ss_hot
-     - from 0.029
-     - extracted array
-     - array_superposition, in ``signoff/dac_array.toml``
    * - dnl_lsb
      - at most 0.6 LSB
-     - 0.44 LSB
-     - tt, sample 9
-     - from 0.10
-     - extracted array
+     - 0.38 LSB
+     - tt, sample 3
+     - from 0.11
+     - extracted core
      - linearity
    * - inl_lsb
      - at most 1 LSB
      - 0.28 LSB
-     - tt, sample 9
-     - from 0.087
-     - extracted array
+     - tt, sample 5
+     - from 0.088
+     - extracted core
      - linearity
    * - settling_fullscale_ns
      - at most 5 ns
-     - 4.33 ns
+     - 4.54 ns
      - ss_hot
-     - from 2.40
-     - extracted array, IP
+     - from 2.53
+     - extracted core
      - settling
    * - settling_carry_ns
      - at most 5 ns
-     - 0.71 ns
-     - ss_cold
-     - from 0.33
-     - extracted array, IP
+     - 1.27 ns
+     - ss_hot
+     - from 0.62
+     - extracted core
      - settling
    * - servo_phase_margin_deg
      - at least 55 deg
-     - 64.2 deg
+     - 65.1 deg
      - ff_cold
-     - up to 74.1
-     - extracted array
+     - up to 74.8
+     - extracted core
      - servo_loop
    * - startup_us
      - at most 5 us
-     - 0.110 us
+     - 0.119 us
      - ss_hot
-     - from 0.052
-     - extracted array
+     - from 0.058
+     - extracted core
      - startup
    * - power_mw
      - at most 10 mW
-     - 3.51 mW
+     - 3.67 mW
      - tt
      - 
-     - extracted array, IP
+     - IP
      - power
    * - sfdr_db
      - at least 50 dB
-     - 62.8 dB
-     - ff_cold, sample 9
-     - up to 65.7 (40 runs)
+     - 60.9 dB
+     - ss_hot, sample 8
+     - up to 65.9 (50 runs)
      - model
      - model_sfdr
    * - model_inl_agreement_lsb
      - at most 0.2 LSB
-     - 0.015 LSB
+     - 0.023 LSB
      - tt, sample 1
-     - from 0.012
-     - model against extracted array
+     - from 0.020
+     - model against extracted core
      - model_inl
    * - function_typ_lsb
      - at most 1 LSB
-     - 0.015 LSB
+     - 0.024 LSB
      - tt
      - 
-     - extracted array, IP
+     - IP
      - convert
    * - function_swing_vppd
      - 0.60 to 1.00 V
-     - 0.651 V
-     - ff_cold
-     - up to 0.915
-     - extracted array, IP
+     - 0.955 V
+     - ff_hot
+     - from 0.665 (ff_cold)
+     - IP
      - fullscale
    * - logic_failures
      - 0
@@ -380,93 +377,171 @@ coefficient adds to an R-loaded output.
      - flow
    * - glitch_pvs (stretch)
      - at most 10 pV·s
-     - 0.53 pV·s
-     - ss_cold
-     - from 0.21
-     - extracted array, IP
+     - 2.28 pV·s
+     - ss_hot
+     - from 0.81
+     - extracted core
      - settling
    * - sfdr_stretch_db (stretch)
      - at least 60 dB
-     - 62.8 dB
-     - ff_cold, sample 9
-     - up to 65.7
+     - 60.9 dB
+     - ss_hot, sample 8
+     - up to 65.9
      - model
      - model_sfdr
    * - supply_offset_v (own)
      - -0.02 to 0.02 V
-     - 0.0018 V
-     - tt
-     - from 0.0017
-     - extracted array
+     - 0.0020 V
+     - ss_cold
+     - from 0.0016
+     - extracted core
+     - servo_loop
+   * - iref_pin_ua (own)
+     - 24.9 to 25.1 uA
+     - 25.05 uA
+     - ff_hot
+     - from 24.95 (ss_cold)
+     - extracted core
      - servo_loop
    * - settling_vddd_high_ns (own)
      - at most 5 ns
-     - 4.25 ns
+     - 4.43 ns
      - ss_hot, VDDD 1.77 V
      - 
-     - extracted array, IP
+     - extracted core
      - settling
    * - switch_margin_vddd_high_v (own)
      - at least 0 V
-     - 0.081 V
+     - 0.196 V
      - ss_hot, VDDD 1.77 V
      - 
-     - extracted array, IP
+     - extracted core
      - settling
    * - superposition_vddd_high_lsb (own)
      - at most 0.25 LSB
-     - 0.052 LSB
+     - 0.065 LSB
      - ss_hot, VDDD 1.77 V
      - 
-     - extracted array
+     - extracted core
      - superposition
    * - switch_margin_ff_hot_v (own)
-     - at least 0 V
-     - 0.144 V
-     - ff, 125 C, VDDA 1.62 V, VDDD 1.67 V, passives low
+     - at least 0.05 V
+     - 0.076 V
+     - ff_hot, VDDD 1.67 V
      - 
-     - extracted array, IP
+     - extracted core
+     - settling
+   * - saturation_margin_v (own)
+     - at least 0.05 V
+     - 0.076 V
+     - ff_hot
+     - up to 0.118
+     - extracted core
      - settling
    * - toggle_error_lsb (own)
      - at most 0.5 LSB
-     - 0.0076 LSB
-     - ss_hot
-     - from 0.0046
-     - extracted array, IP
+     - 0.022 LSB
+     - ss_cold
+     - from 0.017
+     - IP
      - fullscale
    * - reset_error_lsb (own)
      - at most 0.5 LSB
-     - 0.00006 LSB
-     - ss_cold
-     - 
-     - extracted array, IP
+     - 0.00036 LSB
+     - ss_hot
+     - from 0.00005
+     - IP
      - fullscale
    * - clock_window_end_ns (own)
      - at most 0.16 ns
-     - 0.153 ns
+     - 0.133 ns
      - ff_cold
      - 
-     - extracted array
+     - extracted core
      - clock_window
    * - sfdr_typ_db (own)
      - at least 50 dB
-     - 65.5 dB
+     - 63.9 dB
      - tt, no mismatch
      - 
      - model
      - model_sfdr
 
+The major carry (127 to 128) overshoots by about one LSB before it decays, so its settling
+time is set by the decay of that overshoot and not by the edge (see the plot of the steps
+below).
+
+Each block's own configuration judges the block alone on its extraction, at the same five
+corners, in a bench of its own. The ladder and the latch are
+extracted with wire resistance, every other block with capacitance only. Every block passed
+DRC in KLayout and Magic and LVS in Netgen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 11 11 14 24
+
+   * - Row (own)
+     - Limit
+     - Worst
+     - Where
+     - Range
+     - Configuration
+   * - array_superposition_lsb
+     - at most 0.25 LSB
+     - 0.104 LSB
+     - ff_hot
+     - from 0.053
+     - ``signoff/dac_array.toml``
+   * - ladder_weight_error_lsb
+     - at most 0.05 LSB
+     - 0.0040 LSB
+     - ff_cold
+     - from 0.0028
+     - ``signoff/dac_ladder.toml``
+   * - bias_r1_copy_error_pct
+     - -2 to 2 %
+     - -1.33 %
+     - ss_cold
+     - up to -0.03
+     - ``signoff/dac_bias.toml``
+   * - ota_phase_margin_deg
+     - at least 70 deg
+     - 78.8 deg
+     - ff_cold
+     - up to 81.8
+     - ``signoff/dac_ota.toml``
+   * - latch_clock_to_output_ns
+     - at most 0.9 ns
+     - 0.781 ns
+     - ss_cold
+     - from 0.387
+     - ``signoff/dac_latch.toml``
+   * - driver_crossing_fraction
+     - at least 0.8
+     - 0.933
+     - ff_hot
+     - up to 0.973
+     - ``signoff/dac_driver.toml``
+   * - clkbuf_fall_delay_ns
+     - at most 0.36 ns
+     - 0.356 ns
+     - ss_cold
+     - from 0.188
+     - ``signoff/dac_clkbuf.toml``
+
 Every planted fault was caught in the same run. The servo's Miller capacitor on VSS took the
-phase margin to 5.1 to 12.6 deg, the ladder's series arm drawn two units long took the model's
-SFDR at tt to 39.6 dB, the front end parked at code 127 gave 11 failures in the logic
-testbench, and an open source finger in the array failed LVS.
+phase margin to 10.2 to 15.6 deg, two ladder nodes swapped took the model's SFDR at tt to
+40.2 dB, the front end parked at code 127 gave 11 failures in the logic testbench, an open
+source finger in the array failed LVS, and neighbouring ladder heads joined on li1 took the
+ladder's weight error to 0.067 to 0.094 LSB.
 
 Power
 ~~~~~
 
-At tt with a full-scale 10.06 MHz sine at 100 MS/s the IP takes 3.51 mW: 3.24 mW from VDDA
-(array, replica, bias and OTA) and 0.26 mW from VDDD (front end, clock buffer, latches and
-drivers), averaged over 1 us of the power bench. Power was run at tt only.
+At tt with a full-scale 10.06 MHz sine at 100 MS/s the IP takes 3.67 mW: 3.36 mW from VDDA
+(array, replica, bias, OTA and the pull-ups of the switch drivers) and 0.31 mW from VDDD (front
+end, clock buffer, latches and the pull-downs of the switch drivers), averaged over 1 us of the
+power bench. Power was run at tt only.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -475,15 +550,16 @@ The convert bench runs a 128-sample full-scale sine of 13 cycles through the tra
 the IP at tt, and its SFDR is 57.4 dB. The model, with its parameters from the same corner,
 gives 57.4 dB on the same 128 samples, sampled at the same instant. Both equal the SFDR of the
 quantized codes alone (57.4 dB), so at this length neither shows the circuit. On the 1024-sample
-tone of the sfdr_db row the model gives 65.5 dB at tt without mismatch, where the quantized
-codes alone give 65.8 dB, and 62.8 to 65.7 dB over the 40 corner and sample runs. The model's
-INL agrees with the transistor ramp within 0.015 LSB on the three agreement samples. The
-fitted timing is nearly symmetric (bit 1 at tt turns on after 415 ps with a 450 ps time
-constant and off after 414 ps with 455 ps), so the model's spurs come from the static weights.
+tone of the sfdr_db row the model gives 63.9 dB at tt without mismatch, where the quantized
+codes alone give 65.8 dB, and 60.9 to 65.9 dB over the 50 corner and sample runs. The model's
+INL agrees with the transistor ramp within 0.023 LSB on the three agreement samples. The
+fitted timing of bit 1 at tt is 572 ps of delay and a 442 ps time constant turning on, and
+538 ps and 454 ps turning off.
 
-The other figures printed by the benches in the same run: the settling bench's clock path from
-the CLK pin to the switch gates took 0.30 ns (ff_cold) to 0.67 ns (ss_cold), the gates crossed
-at 91 % to 96 % of VDDD, and the tail under a switch pair fell by at most 0.09 V during a step.
+The other figures printed by the settling bench in the same run: the clock path from the CLK
+pin to the crossing of the switch gates took 0.40 ns (ff_cold) to 0.86 ns (ss_cold), the gates
+crossed at 94 % to 98 % of VDDA, and the tail under a switch pair fell by at most 0.06 V during
+a step.
 
 Plots
 -----
@@ -494,13 +570,13 @@ from the CI run named under Results.
 
 .. figure:: datasheet_linearity.png
 
-   DNL and INL against code of the linearity sample with the largest DNL (extracted array,
-   tt, end-point fit).
+   DNL and INL against code of the linearity sample with the largest DNL (extracted core, tt,
+   end-point fit).
 
 .. figure:: datasheet_steps.png
 
    Full-scale step and major carry at ss_hot against each step's static final value, from the
-   falling edge of CLK (extracted array, front end from its routed netlist).
+   falling edge of CLK (extracted core).
 
 .. figure:: datasheet_spectrum.png
 
@@ -513,26 +589,31 @@ from the CI run named under Results.
 What was run and what was not
 -----------------------------
 
-Every row of the results table was run by ``bash .ci/run`` in a clean clone, as the results
-table says. Beyond CI, the following were run once and are recorded in the design notes:
+Every row of both results tables was run by the one ``bash .ci/run`` named under Results, with
+every analog block drawn and simulated from its extraction. Beyond CI, the following were run
+once and are recorded in the design notes:
 
-* the linearity bench at ss_cold and ss_hot and the fullscale bench at tt over the same 10
-  fixed seeds, on the core before the front end was added (``make mismatch``);
-* fourteen corner crossings outside the four corners, on the superposition, settling,
-  servo_loop and fullscale benches, and start-up at four of them (``make crossings``), also on
-  the core before the front end was added;
-* the model's parameters and SFDR at tt and ss_hot without mismatch and at ss_cold over 10
-  samples, and the model's agreement at tt over 3 samples, before the CI run.
+* fourteen corner crossings outside the five corners, on the superposition, settling, servo_loop
+  and fullscale benches, and start-up at five of them, one of them with VDDD at 1.62 V and VDDA
+  at 1.98 V (``make crossings``, in the notes on corner crossings);
+* the linearity bench at ss_cold and ss_hot and the fullscale bench at tt over 10 fixed seeds
+  (``make mismatch``, in the notes on mismatch);
+* the paired runs that judged every change of a bench's tolerance, step, window or netlist form
+  (in the testbench notes).
 
-The following were not run:
+The crossings and the mismatch runs were made with the array drawn and every other block as its
+schematic, before the other blocks were drawn. The following were not run:
 
-* linearity, power and convert at the corner crossings, and the crossings with the front end;
+* linearity, power and convert at the corner crossings, and the crossings and mismatch runs with
+  every block drawn;
 * mismatch on any bench but linearity, model_sfdr and model_inl in CI, and the runs above;
-* VDDD below VDDA;
+* VDDD below VDDA except at the one crossing above;
 * noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so
   the noise of this clocked circuit could only be estimated from ``.noise`` at a static code,
   and that has not been done;
-* the layout of every block but the array. Its area above is an estimate, and every other
-  block is simulated as its schematic with estimated wire loads;
+* the macro. The blocks are drawn and extracted one by one, and the routes between them are
+  estimated loads in ``dac_core``. Wire resistance is extracted only in the ladder's and the
+  latch's own configurations. With wire resistance the clock buffer's window end at ff_cold
+  moved by about 30 ps in its own bench, which would bring the DAC's window near its 0.16 ns;
 * a gate-level simulation of the front end in Icarus. The routed netlist is simulated at
   transistor level in the IP benches, and the RTL in the logic testbench.

@@ -229,11 +229,12 @@ the front end.
      - Putting the front end ahead of the latches moves every code by one period, and its
        synchroniser holds 128 for two more edges.
      - medium
-     - The dynamic and function benches drive the IP with a latency of 1.5 periods set in
-       their stimulus, and the reset preamble leaves three rising edges before the first code.
-       The static benches and the model's characterisation drive dac_core at 0.5 period.
-     - every extractor's alignment check on the IP benches (settling, convert) and the tcltest
-       cases of a misaligned record
+     - The benches on the IP (power, convert, fullscale) set the first update 1.5 periods after
+       the rising edge before the data change, and the reset preamble leaves three rising edges
+       before the first code. The benches on dac_core and the model's characterisation set it
+       0.5 period after that edge.
+     - the extractors' alignment checks (settling, convert) and the tcltest cases of a
+       misaligned record
    * - 25
      - The own row on the on switch's margin moved ff_cold to 125 C with passives low, but the
        binding case has passives high: 41 mV with VDDD 0.05 V above VDDA, and 28 to 31 mV once
@@ -327,3 +328,9 @@ the front end.
        neighbouring heads on li1.
      - row ladder_weight_error_lsb of ``signoff/dac_ladder.toml`` with its fault
        ``tests/faults/dac_ladder_joins_on_li.patch``
+   * - 34
+     - The user guide counted latency from the edge before the data change and kept an earlier
+       netlist's results.
+     - medium
+     - Latency counted from the registering edge (0.5 period), results from the current CI run.
+     - the datasheet

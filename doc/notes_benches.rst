@@ -14,13 +14,14 @@ runs for four periods, so every latch is written before the first measured code.
 The power, convert and fullscale benches drive the whole IP (``tubsteerdac``), with the front
 end ahead of the analog core. The superposition, linearity, settling, servo_loop, start-up and
 clock_window benches drive ``dac_core`` alone, and so does ``sine_short``, the short sine that
-``make`` runs. The latency follows the device:
+``make`` runs. The bench's latency, counted from the rising edge before the data change, follows
+the device:
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Latency
+     - Bench latency
      - Path from a data change to the output
    * - ``tubsteerdac``
      - 1.5 periods

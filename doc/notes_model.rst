@@ -5,8 +5,8 @@ Design
 ------
 
 ``model/tubsteerdac_model.sv`` models the whole IP from D to OUTP and OUTN. It contains the
-front end's RTL (``rtl/dac_frontend.sv``), so its latency is the IP's 1.5 periods, and it
-writes both outputs as real numbers.
+front end's RTL (``rtl/dac_frontend.sv``), so its output updates on the falling edge after the
+rising edge that registers D, as the IP's does, and it writes both outputs as real numbers.
 
 On each falling edge of CLK the model latches the front end's code, exactly as the twelve
 analog latches do. Each unit cell k then steers a share x_k of its current to OUTN. After the

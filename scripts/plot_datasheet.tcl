@@ -70,7 +70,7 @@ proc plot_linearity {top output} {
     puts "EOD"
     puts "set terminal pngcairo noenhanced size 800,560 font ',10'"
     puts "set output '$output'"
-    puts "set multiplot layout 2,1 title 'DNL and INL, extracted array, $name (end-point fit)'"
+    puts "set multiplot layout 2,1 title 'DNL and INL, every block extracted, $name (end-point fit)'"
     puts "set grid"
     puts "set xrange \[0:255\]"
     puts "set yrange \[-1:1\]"
@@ -116,7 +116,7 @@ proc plot_steps {top output corner} {
     }
     puts "set terminal pngcairo noenhanced size 800,560 font ',10'"
     puts "set output '$output'"
-    puts "set multiplot layout 2,1 title 'Settling at $corner, extracted array (time from the falling clock edge)'"
+    puts "set multiplot layout 2,1 title 'Settling at $corner, every block extracted (time from the falling clock edge)'"
     puts "set grid"
     puts "set xrange \[-1:8\]"
     puts "set ylabel 'error (LSB)'"

@@ -17,7 +17,7 @@ Each unit cell steers its current to one of the two outputs. OUTN receives the c
 
 ## Results
 
-@@RESULTS@@
+Every row of the specification is met at all five corners in one `bash .ci/run` on a clean clone of commit cc1ed50, in which every configuration in `signoff/` ended SIGNOFF PASS and every planted fault was caught. The commit after it changed only documents and the titles of the plots. The results tables of the datasheet give each row's worst figure from that run, with its corner, what was simulated and the bench, and its section "What was run and what was not" lists what lies outside CI.
 
 ## Using it
 
@@ -46,7 +46,7 @@ The plot is made by `make` from the sine_short bench (`signoff sim signoff/tubst
 | VDDA | supply | 1.62 to 1.98 V. Array, ladders, servo, bias and the pull-ups of the switch drivers. |
 | VDDD | supply | 1.62 to 1.98 V, at most 0.05 V above VDDA. Front end, clock buffer, latches and the pull-downs of the switch drivers. |
 | VSS | ground | Common ground. |
-| CLK | input | 100 MHz sample clock. D is registered on its rising edge and the output updates on its falling edge. |
+| CLK | input | 100 MHz sample clock. D is registered on its rising edge and the output updates on the next falling edge. |
 | D[7:0] | input | Offset-binary code, D[7] is bit 1 (MSB). |
 | RST_N | input | Asserted low, asynchronously, with a synchronised release. Parks the front end's register at code 128 at once. The analog latches follow only at the next falling edge of CLK. |
 | IREF | input | 25 uA sourced into the pin, which sits near 0.7 V. Sets the unit current (IREF x R1 / R2). |
@@ -60,7 +60,7 @@ The core (`spice/dac_core.spice`) has two more pins, VGO and VG, the two ends of
 
 ## Operation
 
-D is registered on the rising edge of CLK and must be set up 0.26 ns before it and held 0.11 ns after it (the routed front end at the flow's slow corner with the 5 % derate). The analog latches take the registered code on the next falling edge, so the output follows D by 1.5 periods. A release of RST_N up to 0.14 ns after a rising edge is taken by that edge, and one 0.76 ns or more after it by the next, and the third rising edge after the release takes the first code.
+D is registered on the rising edge of CLK and must be set up 0.26 ns before it and held 0.11 ns after it (the routed front end at the flow's slow corner with the 5 % derate). The analog latches take the registered code on the next falling edge, half a period after the rising edge that registers D. A release of RST_N up to 0.14 ns after a rising edge is taken by that edge, and one 0.76 ns or more after it by the next, and the third rising edge after the release takes the first code.
 
 Both stages of the analog latches are open for a short time after the CLK pin rises (the own row clock_window_end_ns holds its end to 0.16 ns at ff_cold). The front end's flow holds every change of its outputs to at least 0.26 ns after the pin.
 
@@ -87,8 +87,25 @@ The unit current follows IREF and the load follows res_high_po, so the full-scal
 
 ## Run times
 
-@@RUNTIME@@
+The CI run above took 2603 s (43 minutes) for the whole `make check` on an 8-core machine, about 297 CPU-minutes in all, against the 30 minutes aimed at. The tests, the drawing and extraction of the blocks, the front end's flow and the seven block configurations took the first 4 minutes, side by side. The whole DAC's configuration then took 40 minutes, 38 for its rows and 2 for its faults.
+
+| Run | Wall time in the CI run, beside the other runs |
+|---|---|
+| one start-up corner (a 1 us run and two 10 us supply ramps, extracted core) | 18 to 21 minutes |
+| the convert bench (IP, tt) | 19 minutes |
+| the power bench (IP, tt) | 5.6 minutes |
+| one settling run (extracted core) | 3.9 to 5.6 minutes |
+| one model_inl run (292 periods of the extracted core, then the model) | 5.1 to 5.5 minutes |
+| one linearity ramp (256 codes on the extracted core) | 4.3 to 5.0 minutes |
+| one fullscale run (IP) | 2.0 to 2.6 minutes |
+| one model_sfdr run (36 periods of the extracted core, then two Icarus runs of the model) | 44 to 53 s |
+| the front end's flow | 3 minutes |
+| one block configuration (DRC, LVS, extraction and its own bench at five corners) | 1 to 4 minutes |
+
+The five start-up corners and the convert bench are the longest single runs.
 
 ## Open items
 
-@@OPEN@@
+`signoff/pending` lists every row and part not met or not built yet, with its reason. It is empty: every row of the specification is built and met in CI, and every configuration ends SIGNOFF PASS.
+
+The blocks are drawn and judged one by one, and the macro that places them together, with its LEF, is not built yet. Until it is, the routes between blocks are estimated loads in `dac_core`, and wire resistance is extracted only in the ladder's and the latch's own configurations. The corner crossings and the mismatch runs beyond CI were made before every block was drawn, and noise was not estimated. CI takes 43 minutes, not the 30 minutes aimed at (see Run times).
