@@ -27,7 +27,8 @@ You supply the code D in offset binary. The front end registers it on the rising
 the twelve analog latches take it on the next falling edge, half a period later, and the output
 follows. OUTN receives the currents of the ones and OUTP those of the zeros, so
 V(OUTP) - V(OUTN) rises with the code, from about -0.40 V at code 0 to +0.40 V at code 255 at
-tt. One LSB is about 3.1 mV differential, and code 128 sits half an LSB above zero.
+tt (0.793 V full scale in the fullscale bench of the CI run named under Results). One LSB is
+about 3.1 mV differential, and code 128 sits half an LSB above zero.
 
 A reference servo holds every unit current at IREF x R1 / R2. It is a two-stage Miller OTA
 compensated by a cap_mim_m3_1 capacitor, the only feedback loop in the IP. The unit current
@@ -472,9 +473,9 @@ time is set by the decay of that overshoot and not by the edge (see the plot of 
 below).
 
 Each block's own configuration judges the block alone on its extraction, at the same five
-corners, in a bench of its own. The ladder and the latch are
-extracted with wire resistance, every other block with capacitance only. Every block passed
-DRC in KLayout and Magic and LVS in Netgen.
+corners, in a bench of its own. The ladder and the latch are extracted with wire resistance,
+every other block with capacitance only. Every block passed DRC in KLayout and Magic and LVS in
+Netgen.
 
 .. list-table::
    :header-rows: 1
@@ -549,7 +550,9 @@ Model against transistors
 The convert bench runs a 128-sample full-scale sine of 13 cycles through the transistors of
 the IP at tt, and its SFDR is 57.4 dB. The model, with its parameters from the same corner,
 gives 57.4 dB on the same 128 samples, sampled at the same instant. Both equal the SFDR of the
-quantized codes alone (57.4 dB), so at this length neither shows the circuit. On the 1024-sample
+quantized codes alone (57.4 dB, from ``sfdr::measure`` of ``scripts/sfdr.tcl`` on the ideal
+codes of ``scripts/sequences.tcl``, as are the 65.8 dB below), so at this length neither shows
+the circuit. On the 1024-sample
 tone of the sfdr_db row the model gives 63.9 dB at tt without mismatch, where the quantized
 codes alone give 65.8 dB, and 60.9 to 65.9 dB over the 50 corner and sample runs. The model's
 INL agrees with the transistor ramp within 0.023 LSB on the three agreement samples. The
@@ -612,8 +615,7 @@ schematic, before the other blocks were drawn. The following were not run:
   the noise of this clocked circuit could only be estimated from ``.noise`` at a static code,
   and that has not been done;
 * the macro. The blocks are drawn and extracted one by one, and the routes between them are
-  estimated loads in ``dac_core``. Wire resistance is extracted only in the ladder's and the
-  latch's own configurations. With wire resistance the clock buffer's window end at ff_cold
+  estimated loads in ``dac_core``. With wire resistance the clock buffer's window end at ff_cold
   moved by about 30 ps in its own bench, which would bring the DAC's window near its 0.16 ns;
 * a gate-level simulation of the front end in Icarus. The routed netlist is simulated at
   transistor level in the IP benches, and the RTL in the logic testbench.
